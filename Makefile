@@ -1,0 +1,55 @@
+# hound-correlator
+
+SIGNOFF ?= signoff
+CONFIG := signoff/correlator.toml
+BUILD := build
+COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
+CASES := whole residual power tap staircase
+STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
+
+.PHONY: all rtl stimulus sim unit test mismatch run-times clean
+
+all: rtl
+
+# Build the sequencer for ngspice's d_cosim
+rtl: $(COSIM)
+
+$(COSIM): rtl/sequencer.sv benches/rtl/sequencer_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Regenerate the committed bench stimulus from its case
+stimulus: $(STIMULUS)
+
+benches/include/%_stimulus.inc: tests/cases/%.case scripts/stimulus.tcl scripts/measure.tcl
+	tclsh scripts/stimulus.tcl $< $@
+
+# Run the whole macro at the typical corner
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# Run the measurement tests
+unit:
+	tclsh tests/all.tcl
+
+# Run the tests and then the whole sign-off
+test: rtl unit
+	@mkdir -p $(BUILD)/stimulus
+	@for case in $(CASES); do \
+	    tclsh scripts/stimulus.tcl tests/cases/$$case.case $(BUILD)/stimulus/$$case.inc >/dev/null && \
+	    cmp $(BUILD)/stimulus/$$case.inc benches/include/$${case}_stimulus.inc || exit 1; \
+	done
+	@echo "stimulus: committed files match their cases"
+	$(SIGNOFF) run $(CONFIG)
+	@$(MAKE) --no-print-directory run-times
+
+# Print the wall time of every bench run
+run-times:
+	@tclsh scripts/run_times.tcl $(BUILD)/signoff/correlator/spec
+
+# Record the differencer's zero-input output over 30 mismatch samples
+mismatch: rtl
+	$(SIGNOFF) sim $(CONFIG) diff_offset --corner tt --samples 30 | tee doc/results/diff_offset.txt
+
+clean:
+	rm -rf $(BUILD)

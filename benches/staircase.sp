@@ -1,0 +1,95 @@
+hound-correlator staircase through column 16 and the whole line
+.include circuits/bbd_line.sp
+.include circuits/differencer.sp
+.include circuits/phase_drivers.sp
+.include benches/include/sequencer.inc
+.include benches/include/supplies.inc
+.include benches/include/staircase_stimulus.inc
+
+* Bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref refx bias
+xcascode vdd 0 nbc pbc casn casc_bias
+xshield vdd 0 vgg nbc pbc vsh shield_bias
+
+* Channels and column 16
+xload1 iin1 source_load
+xchannel1 iin1 g1 casn 0 chan_mirror
+xcell1 col g1 casn wl1 bl1 blb1 vdd 0 template_cell
+rwl1 wld1 wl1 2k
+xload2 iin2 source_load
+xchannel2 iin2 g2 casn 0 chan_mirror
+xcell2 col g2 casn wl2 bl1 blb1 vdd 0 template_cell
+rwl2 wld2 wl2 2k
+xload3 iin3 source_load
+xchannel3 iin3 g3 casn 0 chan_mirror
+xcell3 col g3 casn wl3 bl1 blb1 vdd 0 template_cell
+rwl3 wld3 wl3 2k
+xload4 iin4 source_load
+xchannel4 iin4 g4 casn 0 chan_mirror
+xcell4 col g4 casn wl4 bl1 blb1 vdd 0 template_cell
+rwl4 wld4 wl4 2k
+xload5 iin5 source_load
+xchannel5 iin5 g5 casn 0 chan_mirror
+xcell5 col g5 casn wl5 bl1 blb1 vdd 0 template_cell
+rwl5 wld5 wl5 2k
+xload6 iin6 source_load
+xchannel6 iin6 g6 casn 0 chan_mirror
+xcell6 col g6 casn wl6 bl1 blb1 vdd 0 template_cell
+rwl6 wld6 wl6 2k
+xload7 iin7 source_load
+xchannel7 iin7 g7 casn 0 chan_mirror
+xcell7 col g7 casn wl7 bl1 blb1 vdd 0 template_cell
+rwl7 wld7 wl7 2k
+xload8 iin8 source_load
+xchannel8 iin8 g8 casn 0 chan_mirror
+xcell8 col g8 casn wl8 bl1 blb1 vdd 0 template_cell
+rwl8 wld8 wl8 2k
+rbl1 bld1 bl1 2k
+rblb1 blbd1 blb1 2k
+ccol col 0 100f
+
+* Conveyor 16, the fat zero and the line
+xconveyor col a16 p3 p3b nbc pbc vdd 0 conveyor
+xfatzero a1 p3 p3b nbc pbc vdd 0 fatzero
+xline a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 ob p1 p2 t1 t2 vsh vdd 0 bbd_line
+
+* Switch loads of the fifteen conveyors left out
+xswitch3 p3 0 cparasitic c=0.2p
+xswitch3b p3b 0 cparasitic c=0.2p
+
+* Differencer at trim code 16
+xdifferencer ob out ref refx rst rstb rsta rstab smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer
+rtrim0 0 trim0 10k
+rtrim1 0 trim1 10k
+rtrim2 0 trim2 10k
+rtrim3 0 trim3 10k
+rtrim4 vdd trim4 10k
+cout out 0 2p
+
+xdrivers phi1d phi2d phi3d rstd rstad smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rsta rstab smp smpb
++ vddd vgg vdd 0 phase_drivers
+
+.control
+shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
+save v(out) v(ref) v(ob) v(a16) v(col) v(iin1)
+tran 10n 153.7u
+
+* Sample OUT at the end of every level bin and the bin after it
+linearize v(out) v(ref)
+let tstep = 10n
+let first_bin = 21.625u
+let bin_length = 4u
+echo "# bin out_minus_ref" > staircase.dat
+let bin = 17
+while bin < 33
+  let index = floor((first_bin + (bin + 1) * bin_length - 30n) / tstep)
+  let sample = v(out)[index] - v(ref)[index]
+  echo "$&bin $&sample" >> staircase.dat
+  let bin = bin + 1
+end
+setplot tran1
+echo "iin_max_v = $&vecmax(v(iin1))"
+echo "col_min_v = $&vecmin(v(col))"
+echo "col_max_v = $&vecmax(v(col))"
+.endc
+.end

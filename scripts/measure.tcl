@@ -1,0 +1,391 @@
+#!/usr/bin/env tclsh
+# Correlator measurements
+
+namespace eval measure {
+    variable tick 250e-9
+    variable productionTicks 4000
+    variable activeTicks 16
+    # One full-scale bin: 8 channels at 1 uA through 8 set bits, each copy IIN/8
+    variable fullScaleAmps 1e-6
+}
+
+# Read "key value" lines into a dict
+proc measure::read_pairs {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "$path:$lineNumber: expected 'key value', got '$line'"
+        }
+        lassign $line key value
+        if {![string is double -strict $value]} {
+            error "$path:$lineNumber: '$value' is not a number"
+        }
+        if {[dict exists $result $key]} {
+            error "$path:$lineNumber: '$key' given twice"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# Read rows of numbers with a fixed column count
+proc measure::read_rows {path columns} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            error "$path:$lineNumber: expected $columns numbers, got '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path:$lineNumber: '$value' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+proc measure::require {values keys} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "missing '$key'"
+        }
+    }
+}
+
+# Charge-transfer efficiency per stage, the lower of the two packet sizes
+proc measure::cte {values} {
+    require $values {small_base small_far small_near large_base large_far large_near stages}
+    set stages [dict get $values stages]
+    if {$stages < 1 || $stages != int($stages)} {
+        error "stages must be a positive whole number"
+    }
+    set worst {}
+    foreach size {small large} {
+        set base [dict get $values ${size}_base]
+        set far [expr {[dict get $values ${size}_far] - $base}]
+        set near [expr {[dict get $values ${size}_near] - $base}]
+        if {$near == 0.0} {
+            error "$size increment did not reach the output"
+        }
+        set ratio [expr {$far / $near}]
+        if {$ratio <= 0.0} {
+            error "$size increment changed sign along the line"
+        }
+        set efficiency [expr {100.0 * pow($ratio, 1.0 / $stages)}]
+        dict set worst $size $efficiency
+    }
+    set low [expr {min([dict get $worst small], [dict get $worst large])}]
+    return [list cte_pct $low cte_small_pct [dict get $worst small] cte_large_pct [dict get $worst large]]
+}
+
+# Average power at the production bin rate from one test bin
+proc measure::power {values} {
+    variable tick
+    variable productionTicks
+    variable activeTicks
+    require $values {bin_energy_j hold_power_w}
+    set energy [dict get $values bin_energy_j]
+    set hold [dict get $values hold_power_w]
+    if {$energy <= 0.0 || $hold <= 0.0} {
+        error "bin energy and hold power must be positive"
+    }
+    if {[dict exists $values logic_power_w]} {
+        set logic [dict get $values logic_power_w]
+        set energy [expr {$energy + $logic * $activeTicks * $tick}]
+        set hold [expr {$hold + $logic}]
+    }
+    set heldTime [expr {($productionTicks - $activeTicks) * $tick}]
+    set average [expr {($energy + $hold * $heldTime) / ($productionTicks * $tick)}]
+    set testBin [expr {$energy / ($activeTicks * $tick)}]
+    return [list avg_uw [expr {$average * 1e6}] testbin_uw [expr {$testBin * 1e6}] hold_uw [expr {$hold * 1e6}]]
+}
+
+# Full scale over the largest zero-input residual
+proc measure::dynamic_range {values} {
+    require $values {full}
+    set zeros {}
+    dict for {key value} $values {
+        if {[string match zero* $key]} {
+            lappend zeros [expr {abs($value)}]
+        }
+    }
+    if {[llength $zeros] == 0} {
+        error "no zero-input bins"
+    }
+    set residual [tcl::mathfunc::max {*}$zeros]
+    set full [dict get $values full]
+    if {$full <= 0.0} {
+        error "full-scale output is not positive"
+    }
+    if {$residual == 0.0} {
+        error "residual is exactly zero"
+    }
+    return [list dr_db [expr {20.0 * log10($full / $residual)}] residual_mv [expr {$residual * 1e3}] fs_mv [expr {$full * 1e3}]]
+}
+
+# Best straight line through (x, y) points
+proc measure::fit_line {points} {
+    set count [llength $points]
+    if {$count < 3} {
+        error "need at least three points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0.0} {
+        error "points share one input level"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $offset]
+}
+
+# Nonlinearity of output against input level, in percent of full scale
+proc measure::nonlinearity {rows} {
+    variable fullScaleAmps
+    lassign [fit_line $rows] slope offset
+    set fullScale [expr {$slope * $fullScaleAmps}]
+    if {$fullScale <= 0.0} {
+        error "output falls with input"
+    }
+    set worst 0.0
+    foreach row $rows {
+        lassign $row level output
+        set deviation [expr {abs($output - ($offset + $slope * $level))}]
+        set worst [expr {max($worst, $deviation)}]
+    }
+    return [list nonlin_pct [expr {100.0 * $worst / $fullScale}] fs_mv [expr {$fullScale * 1e3}]]
+}
+
+# Pair each staircase level with half its rise and fall at the output
+proc measure::staircase_points {case rows} {
+    set outputs [dict create]
+    foreach row $rows {
+        dict set outputs [expr {int([lindex $row 0])}] [lindex $row 1]
+    }
+    set points {}
+    dict for {bin levels} [dict get $case events] {
+        set next [expr {$bin + 1}]
+        foreach needed [list $bin $next] {
+            if {![dict exists $outputs $needed]} {
+                error "no output for bin $needed"
+            }
+        }
+        set step [expr {([dict get $outputs $bin] - [dict get $outputs $next]) / 2.0}]
+        lappend points [list [lindex $levels 0] $step]
+    }
+    return $points
+}
+
+# Ideal differenced correlation, in full-scale bins
+proc measure::ideal_outputs {template inputs bins} {
+    variable fullScaleAmps
+    set columns [string length [lindex $template 0]]
+    set correlation {}
+    for {set packet 0} {$packet < $bins} {incr packet} {
+        set sum 0.0
+        for {set column 0} {$column < $columns} {incr column} {
+            set bin [expr {$packet + $column}]
+            for {set channel 0} {$channel < [llength $template]} {incr channel} {
+                if {[string index [lindex $template $channel] $column] eq "1"} {
+                    set sum [expr {$sum + [input_at $inputs $bin $channel] / 8.0}]
+                }
+            }
+        }
+        lappend correlation [expr {$sum / $fullScaleAmps}]
+    }
+    set outputs [dict create]
+    for {set bin $columns} {$bin < $bins} {incr bin} {
+        set newer [lindex $correlation [expr {$bin - $columns + 1}]]
+        set older [lindex $correlation [expr {$bin - $columns}]]
+        dict set outputs $bin [expr {$newer - $older}]
+    }
+    return $outputs
+}
+
+proc measure::input_at {inputs bin channel} {
+    set schedule [lindex $inputs $channel]
+    if {$bin < [llength $schedule]} {
+        return [lindex $schedule $bin]
+    }
+    return [lindex $schedule end]
+}
+
+# Largest output error after one gain fit, in percent of full scale
+proc measure::function_error {case rows} {
+    foreach key {template inputs bins} {
+        if {![dict exists $case $key]} {
+            error "case lacks '$key'"
+        }
+    }
+    set ideal [ideal_outputs [dict get $case template] [dict get $case inputs] [dict get $case bins]]
+    if {[dict exists $case valid_from]} {
+        set seen {}
+        foreach row $rows {
+            lappend seen [expr {int([lindex $row 0])}]
+        }
+        for {set bin [dict get $case valid_from]} {$bin < [dict get $case bins]} {incr bin} {
+            if {$bin ni $seen} {
+                error "no output for bin $bin"
+            }
+        }
+    }
+    set pairs {}
+    foreach row $rows {
+        lassign $row bin output
+        set bin [expr {int($bin)}]
+        if {![dict exists $ideal $bin]} {
+            error "bin $bin has no ideal output"
+        }
+        lappend pairs [list [dict get $ideal $bin] $output]
+    }
+    set sxy 0.0; set sxx 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sxy [expr {$sxy + $x * $y}]
+        set sxx [expr {$sxx + $x * $x}]
+    }
+    if {$sxx == 0.0} {
+        error "the ideal outputs are all zero"
+    }
+    set gain [expr {$sxy / $sxx}]
+    if {$gain <= 0.0} {
+        error "fitted gain is not positive"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set worst [expr {max($worst, abs($y - $gain * $x))}]
+    }
+    return [list error_pct [expr {100.0 * $worst / $gain}] fs_mv [expr {$gain * 1e3}]]
+}
+
+# Expand a case's floor and events into one current list a channel
+proc measure::expand_case {case} {
+    foreach key {template bins floor events} {
+        if {![dict exists $case $key]} {
+            error "case lacks '$key'"
+        }
+    }
+    set channels [llength [dict get $case template]]
+    set bins [dict get $case bins]
+    set inputs {}
+    for {set channel 0} {$channel < $channels} {incr channel} {
+        set schedule [lrepeat $bins [dict get $case floor]]
+        dict for {bin levels} [dict get $case events] {
+            if {[llength $levels] != $channels} {
+                error "bin $bin gives [llength $levels] levels for $channels channels"
+            }
+            lset schedule $bin [lindex $levels $channel]
+        }
+        lappend inputs $schedule
+    }
+    set expanded [dict create template [dict get $case template] bins $bins inputs $inputs]
+    if {[dict exists $case valid_from]} {
+        dict set expanded valid_from [dict get $case valid_from]
+    }
+    return $expanded
+}
+
+proc measure::read_case {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set clean {}
+    foreach line [split $text \n] {
+        if {[string index [string trim $line] 0] ne "#"} {
+            append clean $line \n
+        }
+    }
+    if {[catch {dict size $clean}]} {
+        error "$path is not a dict"
+    }
+    return $clean
+}
+
+proc measure::report {figures} {
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Run one measurement on the files a bench left in its run folder
+proc measure::main {argv} {
+    if {[llength $argv] < 1} {
+        error "usage: measure.tcl cte|power|residual|staircase|whole \[folder\]"
+    }
+    set kind [lindex $argv 0]
+    if {[llength $argv] > 1} {
+        set folder [lindex $argv 1]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "no run folder given and SIGNOFF_DIR is unset"
+    }
+    switch -- $kind {
+        cte {
+            report [cte [read_pairs [file join $folder cte.dat]]]
+        }
+        power {
+            report [power [read_pairs [file join $folder power.dat]]]
+        }
+        residual {
+            report [dynamic_range [read_pairs [file join $folder residual.dat]]]
+        }
+        staircase {
+            set case [read_case [file join [file dirname [info script]] .. tests cases staircase.case]]
+            report [nonlinearity [staircase_points $case [read_rows [file join $folder staircase.dat] 2]]]
+        }
+        whole {
+            set case [expand_case [read_case [file join [file dirname [info script]] .. tests cases whole.case]]]
+            report [function_error $case [read_rows [file join $folder whole.dat] 2]]
+        }
+        default {
+            error "unknown measurement '$kind'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {measure::main $argv} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+}
