@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/correlator.toml
 BUILD := build
 COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
-CASES := whole residual power tap staircase
+CASES := whole residual power tap staircase trim
 STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
 
 .PHONY: all rtl stimulus sim unit test mismatch run-times clean
