@@ -12,13 +12,13 @@ hound-correlator power at full scale with every bit set
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(vdd) v(vddd) v(vgg_source) v(ibc) v(ibo) i(vvdd) i(vvddd) i(vvgg)
-tran 10n 93.7u
+tran 10n 94.7u uic
 
 * Supply and bias-pin power over the last test bin
 let supply = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vgg_source)*i(vvgg) + (v(ibc) + v(ibo))*1u
 linearize supply
 let tstep = 10n
-let first_bin = 21.625u
+let first_bin = 22.63u
 let bin_length = 4u
 let energy = integ(supply)
 let start = floor((first_bin + 17 * bin_length) / tstep)

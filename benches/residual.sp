@@ -12,12 +12,12 @@ hound-correlator zero-input residual and full scale
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(out) v(ref) v(valid) v(xdut.ob) v(xdut.a1) v(xdut.a16)
-tran 10n 105.7u
+tran 10n 106.7u uic
 
 * Sample OUT at the end of the zero bins and the full-scale bin
 linearize v(out) v(ref) v(valid)
 let tstep = 10n
-let first_bin = 21.625u
+let first_bin = 22.63u
 let bin_length = 4u
 echo "# residual levels" > residual.dat
 let bin = 17

@@ -72,12 +72,12 @@ xdrivers phi1d phi2d phi3d rstd rstad smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(out) v(ref) v(ob) v(a16) v(col) v(iin1)
-tran 10n 153.7u
+tran 10n 154.7u uic
 
 * Sample OUT at the end of every level bin and the bin after it
 linearize v(out) v(ref)
 let tstep = 10n
-let first_bin = 21.625u
+let first_bin = 22.63u
 let bin_length = 4u
 echo "# bin out_minus_ref" > staircase.dat
 let bin = 17

@@ -9,12 +9,12 @@ hound-correlator tap gain through one column and two stages
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(ob) v(a1) v(col)
-tran 10n 101.7u
+tran 10n 102.7u uic
 
 * Output bucket at rest, one bin after each packet
 linearize v(ob)
 let tstep = 10n
-let first_bin = 21.625u
+let first_bin = 22.63u
 let bin_length = 4u
 let zero_index = floor((first_bin + 18 * bin_length + 13.5 * 250n) / tstep)
 let full_index = floor((first_bin + 19 * bin_length + 13.5 * 250n) / tstep)

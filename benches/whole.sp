@@ -14,12 +14,12 @@ hound-correlator whole macro at one corner
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(out) v(ref) v(valid) v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8)
 + v(xdut.col1) v(xdut.col16) v(xdut.ob) v(xdut.a1) v(xdut.a8) v(xdut.a16)
-tran 10n 167.7u
+tran 10n 168.7u uic
 
 * Sample OUT at the end of every valid bin
 linearize v(out) v(ref) v(valid)
 let tstep = 10n
-let first_bin = 21.625u
+let first_bin = 22.63u
 let bin_length = 4u
 echo "# bin out_minus_ref" > whole.dat
 let bin = 17
@@ -37,7 +37,7 @@ end
 setplot tran1
 
 * Node extremes after the line clear
-let settled = 21.625u
+let settled = 22.63u
 echo "out_max_v = $&vecmax(v(out))"
 echo "out_min_v = $&vecmin(v(out))"
 .endc

@@ -1,6 +1,5 @@
 // Correlator bin sequencer
 
-`timescale 1ns / 1ps
 
 module sequencer (
     input  logic clk,

@@ -4,12 +4,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval stimulus {
-    # Bin 0 starts when the sequencer leaves the line clear after RST_N rises at 1 us
-    variable firstBin 21.625e-6
+    # Bin 0 starts when the sequencer leaves the line clear after RST_N rises at 2 us
+    variable firstBin 22.63e-6
     variable binLength 4e-6
     variable tick 250e-9
     variable edge 20e-9
-    variable writeStart 2e-6
+    variable writeStart 2.5e-6
     variable writeSpacing 1e-6
 }
 
@@ -50,7 +50,7 @@ proc stimulus::format_pwl {name positive negative points} {
     return "[string trimright $text])\n"
 }
 
-# Channel currents, stepped at the end of tick 5 of the bin before
+# Channel currents, stepped just after the end of tick 5 of the bin before, clear of the clock edge
 proc stimulus::inputs {case} {
     variable tick
     set text "* Channel inputs\n"
@@ -59,7 +59,7 @@ proc stimulus::inputs {case} {
         set steps {}
         set bin 0
         foreach level $schedule {
-            set time [expr {[bin_start $bin] - 10 * $tick}]
+            set time [expr {[bin_start $bin] - 10 * $tick + 40e-9}]
             lappend steps [list [expr {max($time, 0.0)}] $level]
             incr bin
         }

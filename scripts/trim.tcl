@@ -5,7 +5,7 @@ namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Nominal gain 0.5 V/pC on the difference of the two test currents, 0.9 uA for 250 ns
     variable target 0.1125
-    variable firstBin 21.625e-6
+    variable firstBin 22.63e-6
     variable binLength 4e-6
     variable firstStep 18
     variable bits {16 8 4 2 1}

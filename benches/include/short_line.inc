@@ -44,7 +44,8 @@ ccol col 0 100f
 * Conveyor, fat zero and a two-stage line
 xconveyor col a1 p3 p3b nbc pbc vdd 0 conveyor
 xfatzero a1 p3 p3b nbc pbc vdd 0 fatzero
-xstage1 b1 a1 b2 p1 p2 t1 t2 vsh 0 bbd_stage
+* B1 is held at VDD with its plate at VSS, as in the line
+xstage1 vdd a1 b2 p1 0 t1 t2 vsh 0 bbd_stage
 xstage2 b2 a2 ob p1 p2 t1 t2 vsh 0 bbd_stage
 xout ob p2 t1 vsh vdd 0 bbd_out
 

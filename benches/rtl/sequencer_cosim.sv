@@ -1,6 +1,6 @@
 // Sequencer with its bench clock for ngspice
 
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
 
 module sequencer_cosim (
     input  logic [0:1] control,
@@ -9,8 +9,17 @@ module sequencer_cosim (
 
   logic clk = 1'b0;
 
-  // Run CLK at 4 MHz inside the digital domain
-  always #125 clk = ~clk;
+  // Start CLK at 4 MHz (130 ns low, 120 ns high) once the supplies have ramped.
+  // The 10 ns time unit equals the benches' largest analog step, so a step
+  // that ngspice rejects after Icarus has moved on never falls a whole unit
+  // behind, which the co-simulation cannot roll back.
+  initial begin
+    #150;
+    forever begin
+      #13 clk = 1'b1;
+      #12 clk = 1'b0;
+    end
+  end
 
   sequencer core (
       .clk  (clk),

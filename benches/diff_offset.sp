@@ -1,0 +1,63 @@
+Differencer output at zero input
+.include circuits/differencer.sp
+.include circuits/phase_drivers.sp
+
+* supplies and bias references, 1 uA each
+vsupply vdd 0 {vdd}
+vcore vddd 0 {vddd}
+vgate vgg_pin 0 2.4
+rgate vgg_pin vgg 10k
+xgatecap vgg 0 cap_cmim w=115u l=115u
+inbo vdd nbo 1u
+xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
+ipbo pbo 0 1u
+xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
+
+* REF and REFX dividers with their decoupling
+xrefhi vdd ref 0 rhigh w=0.5u l=680u
+xreflo ref 0 0 rhigh w=0.5u l=680u
+xrefcap ref 0 cap_cmim w=115u l=115u
+xrefxhi vdd refx 0 rhigh w=0.5u l=680u
+xrefxlo refx 0 0 rhigh w=0.5u l=680u
+xrefxcap refx 0 cap_cmim w=115u l=115u
+
+* sequencer outputs at core level, 4 us test bin of 250 ns ticks
+.param tick=250n bin=4u edge=2n
+vrstd rstd_drive 0 pulse({vddd} 0 {2*tick} {edge} {edge} {14*tick-edge} {bin})
+vrstad rstad_drive 0 pulse({vddd} 0 {tick} {edge} {edge} {15*tick-edge} {bin})
+vsmpd smpd_drive 0 pulse({vddd} 0 {3*tick} {edge} {edge} {9*tick-edge} {bin})
+rrstd rstd_drive rstd 1k
+rrstad rstad_drive rstad 1k
+rsmpd smpd_drive smpd 1k
+rquiet quiet 0 1k
+
+* drivers and differencer, trim at its nominal code 16
+xdrivers quiet quiet quiet rstd rstad smpd quiet quiet p1 p2 t1 t2 p3 p3b rst rstb rsta rstab smp smpb vddd vgg vdd 0 phase_drivers
+xdiff ob out ref refx rst rstb rsta rstab smp smpb 0 0 0 0 vdd nbo pbo vdd 0 differencer
+xload out 0 cap_cmim w=36.46u l=36.46u
+
+* output bucket held at rest by the bench
+vbucket bucket_drive 0 1.0
+rbucket bucket_drive ob 100k
+xbucket ob 0 cap_cmim w=51.6u l=51.6u
+
+* Some mismatch draws leave the drivers' operating point unsolved without a shunt on every node.
+* At 1 TOhm it moves the summing node by less than 0.01 mV over a bin.
+.option rshunt=1e12
+
+.control
+echo "running three test bins"
+tran 10n 12u
+let zero_out_v = -1e6
+let previous_bin_v = -1e6
+let difference = v(out) - v(ref)
+meas tran zero_out_v find difference at=11.99u
+meas tran previous_bin_v find difference at=7.99u
+if zero_out_v > -1e5
+  let zero_out_mv = zero_out_v*1000
+  let previous_bin_mv = previous_bin_v*1000
+  echo "previous_bin_mv = $&previous_bin_mv"
+  echo "zero_out_mv = $&zero_out_mv"
+end
+.endc
+.end
