@@ -13,27 +13,24 @@ xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
 ipbo pbo 0 1u
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
 
-* REF and REFX dividers with their decoupling
+* REF divider with its decoupling
 xrefhi vdd ref 0 rhigh w=0.5u l=680u
 xreflo ref 0 0 rhigh w=0.5u l=680u
 xrefcap ref 0 cap_cmim w=115u l=115u
-xrefxhi vdd refx 0 rhigh w=0.5u l=680u
-xrefxlo refx 0 0 rhigh w=0.5u l=680u
-xrefxcap refx 0 cap_cmim w=115u l=115u
 
 * sequencer outputs at core level, 4 us test bin of 250 ns ticks
 .param tick=250n bin=4u edge=2n
 vrstd rstd_drive 0 pulse({vddd} 0 {2*tick} {edge} {edge} {14*tick-edge} {bin})
-vrstad rstad_drive 0 pulse({vddd} 0 {tick} {edge} {edge} {15*tick-edge} {bin})
+vrstrd rstrd_drive 0 pulse(0 {vddd} {tick} {edge} {edge} {tick-edge} {bin})
 vsmpd smpd_drive 0 pulse({vddd} 0 {3*tick} {edge} {edge} {9*tick-edge} {bin})
 rrstd rstd_drive rstd 1k
-rrstad rstad_drive rstad 1k
+rrstrd rstrd_drive rstrd 1k
 rsmpd smpd_drive smpd 1k
 rquiet quiet 0 1k
 
 * drivers and differencer, trim at its nominal code 16
-xdrivers quiet quiet quiet rstd rstad smpd quiet quiet p1 p2 t1 t2 p3 p3b rst rstb rsta rstab smp smpb vddd vgg vdd 0 phase_drivers
-xdiff ob out ref refx rst rstb rsta rstab smp smpb 0 0 0 0 vdd nbo pbo vdd 0 differencer
+xdrivers quiet quiet quiet rstd rstrd smpd quiet quiet p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb vddd vgg vdd 0 phase_drivers
+xdiff ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 vdd nbo pbo vdd 0 differencer
 xload out 0 cap_cmim w=36.46u l=36.46u
 
 * output bucket held at rest by the bench

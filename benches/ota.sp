@@ -8,25 +8,22 @@ xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
 ipbo pbo 0 1u
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
 
-* REF and REFX dividers with their decoupling
+* REF divider with its decoupling
 xrefhi vdd ref 0 rhigh w=0.5u l=680u
 xreflo ref 0 0 rhigh w=0.5u l=680u
 xrefcap ref 0 cap_cmim w=115u l=115u
-xrefxhi vdd refx 0 rhigh w=0.5u l=680u
-xrefxlo refx 0 0 rhigh w=0.5u l=680u
-xrefxcap refx 0 cap_cmim w=115u l=115u
 
 * switch controls and trim code, static for each state
 vrst rst_drive 0 0
 vrstb rstb_drive 0 {vdd}
-vrsta rsta_drive 0 0
-vrstab rstab_drive 0 {vdd}
+vrstr rstr_drive 0 0
+vrstrb rstrb_drive 0 {vdd}
 vsmp smp_drive 0 {vdd}
 vsmpb smpb_drive 0 0
 rrst rst_drive rst 1k
 rrstb rstb_drive rstb 1k
-rrsta rsta_drive rsta 1k
-rrstab rstab_drive rstab 1k
+rrstr rstr_drive rstr 1k
+rrstrb rstrb_drive rstrb 1k
 rsmp smp_drive smp 1k
 rsmpb smpb_drive smpb 1k
 vtrim0 trim0 0 0
@@ -43,7 +40,7 @@ xbucket ob 0 cap_cmim w=51.6u l=51.6u
 * differencer network and OTA with the loop probe at the inverting input
 * The large inductor closes the loop at DC only, so the floating summing node of the hold
 * and sample states has an operating point.
-xnetwork ob sum out ref refx rst rstb rsta rstab smp smpb trim0 trim1 trim2 trim3 trim4 pbo vdd 0 diff_network
+xnetwork ob sum out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 pbo vdd 0 diff_network
 xamp ref inn out nbo pbo vdd 0 ota
 vinject probe sum dc 0 ac 0
 vsense probe inn dc 0
@@ -90,6 +87,8 @@ foreach code 0 31
     alter vsmpb dc = $&smpb_level
     alter vrst dc = $&rst_level
     alter vrstb dc = $&rstb_level
+    alter vrstr dc = $&rst_level
+    alter vrstrb dc = $&rstb_level
 
     * inject voltage, then current (Middlebrook)
     alter @vinject[acmag] = 1

@@ -7,7 +7,7 @@ hound-correlator staircase through column 16 and the whole line
 .include benches/include/staircase_stimulus.inc
 
 * Bias
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref refx bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
 xcascode vdd 0 nbc pbc casn casc_bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
@@ -58,7 +58,7 @@ xswitch3 p3 0 cparasitic c=0.2p
 xswitch3b p3b 0 cparasitic c=0.2p
 
 * Differencer at trim code 16
-xdifferencer ob out ref refx rst rstb rsta rstab smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer
+xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer
 rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
 rtrim2 0 trim2 10k
@@ -66,7 +66,7 @@ rtrim3 0 trim3 10k
 rtrim4 vdd trim4 10k
 cout out 0 2p
 
-xdrivers phi1d phi2d phi3d rstd rstad smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rsta rstab smp smpb
+xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 
 .control

@@ -1,5 +1,5 @@
 * Bias distribution
-.subckt bias VDD VSS VGG IBC IBO NBC PBC NBO PBO REF REFX
+.subckt bias VDD VSS VGG IBC IBO NBC PBC NBO PBO REF
 
 * IBC reference and its pMOS line
 xnc IBC IBC VSS VSS sg13_hv_nmos w=2u l=2u      $ the IBC pin is the 1 uA reference diode
@@ -21,11 +21,6 @@ xcpo VDD PBO cap_cmim w=10u l=10u
 xrr1 VDD REF VSS rhigh w=0.5u l=300u             $ about 0.82 MOhm a leg, 2 uA from 3.3 V
 xrr2 REF VSS VSS rhigh w=0.5u l=300u
 xcref REF VSS cap_cmim w=115u l=115u             $ 20 pF
-
-* REFX divider for the reset's first tick
-xrx1 VDD REFX VSS rhigh w=0.5u l=300u
-xrx2 REFX VSS VSS rhigh w=0.5u l=300u
-xcrefx REFX VSS cap_cmim w=115u l=115u
 
 * VGG decoupling for the transfer-gate drivers
 xcvgg VGG VSS cap_cmim w=115u l=115u

@@ -1,5 +1,5 @@
 * Differencer switches and capacitors
-.subckt diff_network OB SUM OUT REF REFX RST RSTB RSTA RSTAB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PBO VDD VSS
+.subckt diff_network OB SUM OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PBO VDD VSS
 
 * follower and sampler
 xfollow OB follow PBO VDD VSS follower
@@ -17,16 +17,16 @@ xtrim SUM c2out TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS trim_array
 * Its residue is a fixed offset at OUT, about 0.4 mV for each 0.5 um of pMOS width.
 xreset OUT SUM RST RSTB VDD VSS tgate wn=1.5u wp=3.75u
 
-* C2 output plate to OUT, REFX in tick 0, REF in tick 1
-* Each plate switch closes about 10 ns after the previous one has opened. Without the gap the
-* plate shorts OUT or REFX onto REF at the tick edges and kicks REF by several mV.
-xcontrolout RSTB VDD toout tooutb VDD VSS switch_control
-xcontrolrefx RSTA VDD torefx torefxb VDD VSS switch_control
-xcontrolref RST RSTAB toref torefb VDD VSS switch_control
+* C2 output plate to OUT, and to REF in tick 1 only
+* In tick 0 the plate stays on OUT while RST shorts OUT to the summing node, so C2 loses the previous
+* output's charge into the OTA and not into REF. REF then supplies only C2 times the offset.
+* Each plate switch closes about 10 ns after the other has opened. Without the gap the plate
+* shorts OUT onto REF at the tick edges and kicks REF by several mV.
+xcontrolout RSTRB VDD toout tooutb VDD VSS switch_control
+xcontrolref RSTR RST toref torefb VDD VSS switch_control
 * The switch to OUT is wide to keep its pole with C2 far above the loop crossover.
-* The REF and REFX switches are small, since each opening kicks REF through its channel charge.
+* The REF switch is small, since each opening kicks REF through its channel charge.
 xtoout c2out OUT toout tooutb VDD VSS tgate wn=4u wp=8u
-xtorefx c2out REFX torefx torefxb VDD VSS tgate wn=1u wp=2u
 xtoref c2out REF toref torefb VDD VSS tgate wn=1u wp=2u
 
 * estimated wire loads

@@ -5,10 +5,10 @@
 + BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1
 + BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11
 + BLB12 BLB13 BLB14 BLB15 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT
-+ REF PHI1D PHI2D PHI3D RSTD RSTAD SMPD TG1D TG2D
++ REF PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D
 
 * Bias lines
-xbias VDD VSS VGG IBC IBO NBC PBC NBO PBO REF REFX bias
+xbias VDD VSS VGG IBC IBO NBC PBC NBO PBO REF bias
 xcascode VDD VSS NBC PBC CASN casc_bias
 xshield VDD VSS VGG NBC PBC VSH shield_bias
 
@@ -56,9 +56,9 @@ xline A1 A2 A3 A4 A5 A6 A7 A8 A9 A10
 + T2 VSH VDD VSS bbd_line
 
 * Differencer
-xdifferencer OB OUT REF REFX RST RSTB RSTA RSTAB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NBO PBO VDD VSS differencer
+xdifferencer OB OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NBO PBO VDD VSS differencer
 
 * Phase drivers
-xdrivers PHI1D PHI2D PHI3D RSTD RSTAD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTA RSTAB SMP SMPB
+xdrivers PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTR RSTRB SMP SMPB
 + VDDD VGG VDD VSS phase_drivers
 .ends

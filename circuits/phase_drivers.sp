@@ -1,5 +1,5 @@
 * Phase and switch drivers
-.subckt phase_drivers PHI1D PHI2D PHI3D RSTD RSTAD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTA RSTAB SMP SMPB VDDD VGG VDD VSS
+.subckt phase_drivers PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTR RSTRB SMP SMPB VDDD VGG VDD VSS
 
 * plate lines
 * About 17 pF of plates in series with their buckets, so a 12/30 um final stage gives 8 to 10 ns edges.
@@ -25,9 +25,9 @@ xdrive3b phi3b P3B VDD VSS pdrv wn1=1u wp1=2u wn2=2u wp2=5u
 xshiftr RSTD reset resetb VDDD VDD VSS lshift
 xdriver reset RST VDD VSS pdrv
 xdriverb resetb RSTB VDD VSS pdrv
-xshifta RSTAD reseta resetab VDDD VDD VSS lshift
-xdrivea reseta RSTA VDD VSS pdrv
-xdriveab resetab RSTAB VDD VSS pdrv
+xshifta RSTRD resetr resetrb VDDD VDD VSS lshift
+xdrivea resetr RSTR VDD VSS pdrv
+xdriveab resetrb RSTRB VDD VSS pdrv
 xshifts SMPD sample sampleb VDDD VDD VSS lshift
 xdrives sample SMP VDD VSS pdrv
 xdrivesb sampleb SMPB VDD VSS pdrv
@@ -41,8 +41,8 @@ xwirep3 P3 VSS cparasitic c=100f
 xwirep3b P3B VSS cparasitic c=100f
 xwirerst RST VSS cparasitic c=20f
 xwirerstb RSTB VSS cparasitic c=20f
-xwirersta RSTA VSS cparasitic c=20f
-xwirerstab RSTAB VSS cparasitic c=20f
+xwirerstr RSTR VSS cparasitic c=20f
+xwirerstrb RSTRB VSS cparasitic c=20f
 xwiresmp SMP VSS cparasitic c=20f
 xwiresmpb SMPB VSS cparasitic c=20f
 .ends

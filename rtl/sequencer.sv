@@ -9,7 +9,7 @@ module sequencer (
     output logic phi2,
     output logic phi3,
     output logic rst,
-    output logic rsta,
+    output logic rstr,
     output logic smp,
     output logic valid,
     output logic tg1,
@@ -94,17 +94,17 @@ module sequencer (
   // Decode the bin phases one tick ahead, so each output is a flop
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {phi1, phi2, phi3, rst, rsta, smp, valid} <= '0;
+      {phi1, phi2, phi3, rst, rstr, smp, valid} <= '0;
     end else if (state == Run || entering) begin
       phi1  <= (phase >= 4'd3) && (phase <= 4'd6);
       phi3  <= (phase == 4'd5);
       phi2  <= (phase >= 4'd8) && (phase <= 4'd10);
       rst   <= (phase <= 4'd1);
-      rsta  <= (phase == 4'd0);
+      rstr  <= (phase == 4'd1);
       smp   <= (phase <= 4'd2) || (phase >= 4'd12);
       valid <= (phase >= 4'd14) && warm;
     end else begin
-      {phi1, phi2, phi3, rst, rsta, smp, valid} <= '0;
+      {phi1, phi2, phi3, rst, rstr, smp, valid} <= '0;
     end
   end
 

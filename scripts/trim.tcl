@@ -53,7 +53,7 @@ proc trim::circuit {code} {
         ".include benches/include/supplies.inc" \
         ".include benches/include/trim_stimulus.inc" \
         ".include benches/include/short_line.inc" \
-        "xdifferencer ob out ref refx rst rstb rsta rstab smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer" \
+        "xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer" \
         "cout out 0 2p" \
         [code_sources $code]] \n]
 }

@@ -63,4 +63,4 @@ xdut vdd 0 vddd vgg ibc ibo iin1 iin2 iin3 iin4
 + bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
 + blb13 blb14 blb15 blb16 trim0 trim1 trim2 trim3 trim4 out
-+ ref phi1d phi2d phi3d rstd rstad smpd tg1d tg2d hound_correlator
++ ref phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d hound_correlator

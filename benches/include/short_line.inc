@@ -1,6 +1,6 @@
 * Tap 16 path: channels, one column, its conveyor and a two-stage line
 * Bias
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref refx bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
 xcascode vdd 0 nbc pbc casn casc_bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
@@ -60,6 +60,6 @@ xswitch3 p3 0 cparasitic c=0.2p
 xswitch3b p3b 0 cparasitic c=0.2p
 
 * Phase drivers
-xdrivers phi1d phi2d phi3d rstd rstad smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rsta rstab smp smpb
+xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 

@@ -29,7 +29,7 @@ module sequencer_cosim (
       .phi2 (phases[1]),
       .phi3 (phases[2]),
       .rst  (phases[3]),
-      .rsta (phases[4]),
+      .rstr (phases[4]),
       .smp  (phases[5]),
       .valid(phases[6]),
       .tg1  (phases[7]),

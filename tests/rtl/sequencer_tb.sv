@@ -7,7 +7,7 @@ module sequencer_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic test = 1'b1;
-  logic phi1, phi2, phi3, rst, rsta, smp, valid, tg1, tg2;
+  logic phi1, phi2, phi3, rst, rstr, smp, valid, tg1, tg2;
   int failures = 0;
   int unknowns = 0;
 
@@ -15,7 +15,7 @@ module sequencer_tb;
 
   always #125 clk = ~clk;
 
-  wire [8:0] outputs = {phi1, phi2, phi3, rst, rsta, smp, valid, tg1, tg2};
+  wire [8:0] outputs = {phi1, phi2, phi3, rst, rstr, smp, valid, tg1, tg2};
 
   task automatic expect_bits(input string what, input logic [8:0] expected);
     if (outputs !== expected) begin
@@ -31,7 +31,7 @@ module sequencer_tb;
     bits[7] = (phase >= 8 && phase <= 10);
     bits[6] = (phase == 5);
     bits[5] = (phase <= 1);
-    bits[4] = (phase == 0);
+    bits[4] = (phase == 1);
     bits[3] = (phase <= 2 || phase >= 12);
     bits[2] = (phase >= 14) && warm;
     return bits;
