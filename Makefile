@@ -48,8 +48,15 @@ run-times:
 	@tclsh scripts/run_times.tcl $(BUILD)/signoff/correlator/spec
 
 # Record the differencer's zero-input output over 30 mismatch samples
+# Failed samples are recorded as such, not dropped.
 mismatch: rtl
-	$(SIGNOFF) sim $(CONFIG) diff_offset --corner tt --samples 30 | tee doc/results/diff_offset.txt
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim $(CONFIG) diff_offset --corner tt --samples 30 > $(BUILD)/diff_offset.log 2>&1
+	{ echo "# Differencer zero-input output, 30 mismatch samples at tt, schematic (make mismatch)"; \
+	  grep -v "^Not a sign-off" $(BUILD)/diff_offset.log | sed 's/^/# /'; \
+	  tclsh scripts/measure.tcl offsets $(BUILD)/signoff/correlator.sim.diff_offset/spec/diff_offset; } \
+	  > doc/results/diff_offset.txt
+	@cat doc/results/diff_offset.txt
 
 clean:
 	rm -rf $(BUILD)

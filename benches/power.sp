@@ -9,6 +9,9 @@ hound-correlator power at full scale with every bit set
 .include benches/include/power_stimulus.inc
 .include benches/include/macro_pins.inc
 
+* A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
+.option reltol=1e-3
+
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(vdd) v(vddd) v(vgg_source) v(ibc) v(ibo) i(vvdd) i(vvddd) i(vvgg)

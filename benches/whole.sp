@@ -10,6 +10,9 @@ hound-correlator whole macro at one corner
 
 .include benches/include/macro_pins.inc
 
+* A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
+.option reltol=1e-3
+
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(out) v(ref) v(valid) v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8)

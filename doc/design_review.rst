@@ -115,8 +115,10 @@ on the pending list in ``signoff/pending``.
      - Each reset dumps C2's charge from the previous output onto the weak REF divider, and REF is still
        22 mV off when RST ends, which moves OUT by 36 % of full scale in a 1 ms bin.
      - serious
-     - C2's output plate goes to a separate decoupled divider (REFX) in tick 0 and to REF only in
-       tick 1.
+     - In tick 0 C2's output plate stays on OUT while RST shorts OUT to the summing node, so C2
+       empties into the OTA. The plate goes to REF in tick 1 only, and REF supplies just C2 times the
+       offset. A scratch run of the differencer with REF recovering in about 2 us, standing in for a
+       production bin, gave -0.18 mV after a +1 V output (-2.7 mV with a separate divider in tick 0).
      - ``whole`` and ``residual`` benches at the test bin; a 1 ms bin after a large output is pending
    * - 17
      - Nonlinearity, dynamic range and charge-transfer efficiency are required extracted, but only single

@@ -340,6 +340,46 @@ proc measure::read_case {path} {
     return $clean
 }
 
+# Mean, sigma and extremes of a list of figures
+proc measure::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "need at least two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list count $count mean $mean sigma $sigma min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values]]
+}
+
+# Collect one figure from every sample run under a folder
+proc measure::sample_figures {folder name} {
+    set found {}
+    set failed {}
+    foreach log [lsort -dictionary [glob -nocomplain -directory $folder */run.log]] {
+        set sample [file tail [file dirname $log]]
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+            lappend found $sample $value
+        } else {
+            lappend failed $sample
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no run under $folder printed $name"
+    }
+    return [list $found $failed]
+}
+
 proc measure::report {figures} {
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
@@ -349,7 +389,7 @@ proc measure::report {figures} {
 # Run one measurement on the files a bench left in its run folder
 proc measure::main {argv} {
     if {[llength $argv] < 1} {
-        error "usage: measure.tcl cte|power|residual|staircase|whole \[folder\]"
+        error "usage: measure.tcl cte|power|residual|staircase|whole|offsets \[folder\]"
     }
     set kind [lindex $argv 0]
     if {[llength $argv] > 1} {
@@ -372,6 +412,20 @@ proc measure::main {argv} {
         staircase {
             set case [read_case [file join [file dirname [info script]] .. tests cases staircase.case]]
             report [nonlinearity [staircase_points $case [read_rows [file join $folder staircase.dat] 2]]]
+        }
+        offsets {
+            lassign [sample_figures $folder zero_out_mv] found failed
+            foreach {sample value} $found {
+                puts [format "%-16s zero_out_mv = %.4f" $sample $value]
+            }
+            foreach sample $failed {
+                puts [format "%-16s no result (the run failed)" $sample]
+            }
+            set values {}
+            foreach {sample value} $found {
+                lappend values $value
+            }
+            report [spread $values]
         }
         whole {
             set case [expand_case [read_case [file join [file dirname [info script]] .. tests cases whole.case]]]

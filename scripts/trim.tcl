@@ -115,7 +115,7 @@ proc trim::spiceinit {folder} {
     variable root
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck"
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset xtrtol=7"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} {
         puts $handle "osdi [file join $osdi $model.osdi]"
     }

@@ -156,6 +156,29 @@ test case-garbled "an event with the wrong channel count fails" -body {
     measure::expand_case [dict create template {10 01} bins 4 floor 1e-8 events {2 {5e-7}}]
 } -returnCodes error -match glob -result {*1 levels for 2 channels*}
 
+test spread-known "mean and sample sigma of 1, 2, 3" -body {
+    set figures [measure::spread {3 1 2}]
+    list [dict get $figures count] [near [dict get $figures mean] 2.0 1e-12] [near [dict get $figures sigma] 1.0 1e-12] \
+        [dict get $figures min] [dict get $figures max]
+} -result {3 1 1 1 3}
+
+test spread-short "one value has no spread" -body {
+    measure::spread {1.5}
+} -returnCodes error -result {need at least two values}
+
+test samples-collect "failed samples are listed apart" -body {
+    set folder [makeDirectory samples]
+    foreach {name text} {s1 "zero_out_mv = 0.25\n" s2 "Error: timestep too small\n" s3 "zero_out_mv = -0.5\n"} {
+        file mkdir [file join $folder $name]
+        set handle [open [file join $folder $name run.log] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    measure::sample_figures $folder zero_out_mv
+} -cleanup {
+    removeDirectory samples
+} -result {{s1 0.25 s3 -0.5} s2}
+
 test main-unknown "an unknown measurement fails" -body {
     measure::main {nokind /tmp}
 } -returnCodes error -match glob -result {unknown measurement*}
