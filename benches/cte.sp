@@ -1,7 +1,21 @@
 Charge transfer of four line stages
 
+* The phase lines come from phase_drivers. The extra phi3 lines of the large
+* packet sources are bench pulses with 10 ns edges through 100 Ohm.
+* The buckets start at 0.5 V (.ic), the power-up level, and the 20 us clear fills them.
+* The largest packet comes from an extra fat zero source on its own phi3 line,
+* held through ticks 3.05 to 6.95 (while the bucket is boosted) at A1 (far) or
+* A4 (near). It adds 3.96 pC, so with the fat zero the packet is about 5 pC.
+* Bins start at 20 us and are read at tick 12.5. The base packet is read in bin 6.
+* The small increments are 1 uA column steps, on column 1 in bin 6 (read in bin 9)
+* and on column 4 in bin 11. The large ones are at A4 and at A1 in bin 12 (read in
+* bins 12 and 15). A small packet never shares a phase with a large one, and each
+* read packet is at least two bins behind another increment of its size.
+
 * supplies
 Vdd VDD 0 {vdd}
+
+.include circuits/phase_drivers.sp
 
 * bias lines from 1 uA references
 Ibc VDD NBC 1u
@@ -17,32 +31,30 @@ XCvgg VGG 0 cap_cmim w=115u l=115u
 * shield gate bias
 Xshield VDD 0 VGG NBC PBC VSH shield_bias
 
-* line clear, 20 us
-* The buckets start at 0.5 V (.ic below), their power-up level.
-Vclear CLEAR 0 pwl(0 2.4 20u 2.4 20.01u 0)
+* sequencer outputs, VDDD pulses with 2 ns edges through 1 kOhm
+* TG1D and TG2D are also high through the 20 us line clear.
+Vddd VDDD 0 {vddd}
+Vclear CLEAR 0 pwl(0 {vddd} 20u {vddd} 20.002u 0)
+Vphi1 PHI1S 0 pulse(0 {vddd} 20.75u 2n 2n 998n 4u)
+Rphi1 PHI1S PHI1D 1k
+Vphi2 PHI2S 0 pulse(0 {vddd} 22u 2n 2n 748n 4u)
+Rphi2 PHI2S PHI2D 1k
+Vphi3 PHI3S 0 pulse(0 {vddd} 21.25u 2n 2n 248n 4u)
+Rphi3 PHI3S PHI3D 1k
+Vtg1 TG1P 0 pulse(0 {vddd} 20.875u 2n 2n 748n 4u)
+Btg1 TG1S 0 v=max(v(TG1P), v(CLEAR))
+Rtg1 TG1S TG1D 1k
+Vtg2 TG2P 0 pulse(0 {vddd} 22.125u 2n 2n 498n 4u)
+Btg2 TG2S 0 v=max(v(TG2P), v(CLEAR))
+Rtg2 TG2S TG2D 1k
+Rrst RSTD 0 1k
+Rrstr RSTRD 0 1k
+Rsmp SMPD 0 1k
 
-* phases
-* Bench pulses with 10 ns edges through 100 Ohm stand in for phase_drivers, which
-* makes this run five times longer. T1 and T2 swing 0 to 2.4 V (VGG).
-Vp1 P1S 0 pulse(0 {vdd} 20.75u 10n 10n 990n 4u)
-Rp1 P1S P1 100
-Vp2 P2S 0 pulse(0 {vdd} 22u 10n 10n 740n 4u)
-Rp2 P2S P2 100
-Vt1 T1P 0 pulse(0 2.4 20.875u 10n 10n 740n 4u)
-Bt1 T1S 0 v=max(v(T1P), v(CLEAR))
-Rt1 T1S T1 100
-Vt2 T2P 0 pulse(0 2.4 22.125u 10n 10n 490n 4u)
-Bt2 T2S 0 v=max(v(T2P), v(CLEAR))
-Rt2 T2S T2 100
-Vp3 P3S 0 pulse(0 {vdd} 21.25u 10n 10n 240n 4u)
-Rp3 P3S P3 100
-Vp3b P3BS 0 pulse({vdd} 0 21.25u 10n 10n 240n 4u)
-Rp3b P3BS P3B 100
+* phase drivers
+Xdrivers PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTR RSTRB SMP SMPB VDDD VGG VDD 0 phase_drivers
 
-* extra phi3 lines for the largest packet
-* Each extra fat zero source is held through ticks 3.05 to 6.95 of bin 12, while
-* its bucket is boosted. It adds 3.96 pC, so with the fat zero the packet is about
-* 5 pC. The far one sits at A1 (read in bin 15), the near one at A4 (bin 12).
+* extra phi3 lines for the largest packet, bin 12
 Vxfar XFARS 0 pwl(0 0 68.7575u 0 68.7675u {vdd} 69.7325u {vdd} 69.7425u 0)
 Rxfar XFARS XFAR 100
 Vxfarb XFARBS 0 pwl(0 {vdd} 68.7575u {vdd} 68.7675u 0 69.7325u 0 69.7425u {vdd})
@@ -53,10 +65,6 @@ Vxnearb XNEARBS 0 pwl(0 {vdd} 68.7575u {vdd} 68.7675u 0 69.7325u 0 69.7425u {vdd
 Rxnearb XNEARBS XNEARB 100
 
 * column currents, stepped at the end of tick 5
-* Bins start at 20 us, and OB is read at tick 12.5. The base packet is read in bin 6,
-* the far increment (column 1 in bin 6) in bin 9, the near one (column 4) in bin 11.
-* No small packet shares a phase with a large one, and each read packet runs at
-* least two bins behind another increment of its size.
 Icol1 COL1 0 pwl(0 0 41.5u 0 41.51u 1u 45.5u 1u 45.51u 0)
 Icol2 COL2 0 0
 Icol3 COL3 0 0
@@ -95,7 +103,6 @@ Xout OB P2 T1 VSH VDD 0 bbd_out
 
 .control
 echo "cte: clear, 6 settling bins, then the increments to bin 15"
-shell rm -f cte.dat
 tran 10n 83.5u 0 50n
 
 * read OB at rest

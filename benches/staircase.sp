@@ -71,7 +71,7 @@ xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb
 
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
-save v(out) v(ref) v(ob) v(a16) v(col) v(iin1)
+save v(out) v(ref) v(ob) v(col) v(iin1)
 tran 10n 154.7u uic
 
 * Sample OUT at the end of every level bin and the bin after it
@@ -87,9 +87,25 @@ while bin < 33
   echo "$&bin $&sample" >> staircase.dat
   let bin = bin + 1
 end
+
+* Node extremes after the line clear
 setplot tran1
-echo "iin_max_v = $&vecmax(v(iin1))"
-echo "col_min_v = $&vecmin(v(col))"
-echo "col_max_v = $&vecmax(v(col))"
+linearize v(iin1) v(col) v(ob) v(out)
+let tstep = 10n
+let first_bin = 22.63u
+let settled = floor(first_bin / tstep)
+let last = length(time) - 1
+let iin_max = vecmax(v(iin1)[settled,last])
+let col_low = vecmin(v(col)[settled,last])
+let col_high = vecmax(v(col)[settled,last])
+let ob_low = vecmin(v(ob)[settled,last])
+let out_low = vecmin(v(out)[settled,last])
+let out_high = vecmax(v(out)[settled,last])
+echo "iin_max_v = $&iin_max"
+echo "col_min_v = $&col_low"
+echo "col_max_v = $&col_high"
+echo "ob_min_v = $&ob_low"
+echo "out_min_v = $&out_low"
+echo "out_max_v = $&out_high"
 .endc
 .end
