@@ -40,8 +40,8 @@ test: rtl unit
 	    cmp $(BUILD)/stimulus/$$case.inc benches/include/$${case}_stimulus.inc || exit 1; \
 	done
 	@echo "stimulus: committed files match their cases"
-	$(SIGNOFF) run $(CONFIG)
-	@$(MAKE) --no-print-directory run-times
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory run-times; exit $$status
 
 # Print the wall time of every bench run
 run-times:

@@ -7,7 +7,8 @@ namespace eval trim {
     variable target 0.1125
     variable firstBin 22.63e-6
     variable binLength 4e-6
-    variable firstStep 18
+    # The two-stage line settles in three bins, so the search starts in bin 4
+    variable firstStep 4
     variable bits {16 8 4 2 1}
 }
 
