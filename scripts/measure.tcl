@@ -9,22 +9,35 @@ namespace eval measure {
     variable fullScaleAmps 1e-6
 }
 
-# Read "key value" lines into a dict
-proc measure::read_pairs {path} {
+# Whole text of a file
+proc measure::slurp {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set result [dict create]
+    return $text
+}
+
+# Numbered lines of a data file, without blanks and comments
+proc measure::data_lines {path} {
+    set lines {}
     set lineNumber 0
-    foreach line [split $text \n] {
+    foreach line [split [slurp $path] \n] {
         incr lineNumber
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $lineNumber $line
         }
+    }
+    return $lines
+}
+
+# Read "key value" lines into a dict
+proc measure::read_pairs {path} {
+    set result [dict create]
+    foreach {lineNumber line} [data_lines $path] {
         if {[llength $line] != 2} {
             error "$path:$lineNumber: expected 'key value', got '$line'"
         }
@@ -42,20 +55,8 @@ proc measure::read_pairs {path} {
 
 # Read rows of numbers with a fixed column count
 proc measure::read_rows {path columns} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set rows {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {lineNumber line} [data_lines $path] {
         if {[llength $line] != $columns} {
             error "$path:$lineNumber: expected $columns numbers, got '$line'"
         }
@@ -322,12 +323,7 @@ proc measure::expand_case {case} {
 }
 
 proc measure::read_case {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [slurp $path]
     set clean {}
     foreach line [split $text \n] {
         if {[string index [string trim $line] 0] ne "#"} {
@@ -365,9 +361,7 @@ proc measure::sample_figures {folder name} {
     set failed {}
     foreach log [lsort -dictionary [glob -nocomplain -directory $folder */run.log]] {
         set sample [file tail [file dirname $log]]
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
+        set text [slurp $log]
         if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
             lappend found $sample $value
         } else {
