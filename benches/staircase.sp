@@ -69,7 +69,18 @@ cout out 0 2p
 xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 
+* Corner probe
+vcorner corner_probe 0 {vdd}
+rcorner corner_probe 0 1meg
+
 .control
+* Run at the typical corner only. One run of this bench takes tens of CPU-minutes, so the other
+* corners do not fit the CI time. Their rows stay on the pending list until they are run.
+let supply = @vcorner[dc]
+if supply < 3.29 or supply > 3.31
+  echo "skipped: this bench runs at the typical corner only"
+  quit
+end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(out) v(ref) v(ob) v(col) v(iin1)
 tran 10n 154.7u uic

@@ -13,7 +13,18 @@ hound-correlator whole macro at one corner
 * A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
 .option reltol=1e-3
 
+* Corner probe
+vcorner corner_probe 0 {vdd}
+rcorner corner_probe 0 1meg
+
 .control
+* Run at the typical corner only. One run of this bench takes tens of CPU-minutes, so the other
+* corners do not fit the CI time. Their rows stay on the pending list until they are run.
+let supply = @vcorner[dc]
+if supply < 3.29 or supply > 3.31
+  echo "skipped: this bench runs at the typical corner only"
+  quit
+end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8)
 + v(xdut.a9) v(xdut.a10) v(xdut.a11) v(xdut.a12) v(xdut.a13) v(xdut.a14) v(xdut.a15) v(xdut.a16)

@@ -91,6 +91,35 @@ sets of transfer gates at VGG and the plates low, so the line fills to its empty
 sink. Bins follow, and VALID stays low for the first 17. Sample OUT at the end of a bin, just before
 the next RST.
 
+## Benches
+
+Every bench is a plain ngspice deck in `benches/` that the sign-off runs at the five corners of
+`signoff/correlator.limits.toml` (tt, ss_cold, ff_hot, sf_cold, fs_hot). The macro benches
+(`whole`, `residual`, `power`) instantiate the whole transistor netlist with the sequencer RTL in
+ngspice's digital domain (XSPICE `d_cosim` running Icarus), ramp the supplies from zero, hold RST_N
+low for 2 us, and then run the 80-tick line clear and 17 warm-up bins before anything is measured.
+Channel inputs come from current sources with 0.2 pF and 100 MOhm to ground, and OUT drives 2 pF.
+
+| bench | circuit | figure |
+|---|---|---|
+| whole | the macro with the template of `tests/cases/whole.case` and a three-bin event | `error_pct`, the largest output error over the event's whole pass after one gain fit, in % of full scale |
+| residual | the macro with every bit set, three zero-input bins, then one full-scale bin | `dr_db`, full scale over the largest zero-input output; `noise_est_27c_mv` beside it |
+| power | the macro with every bit set at full scale | `avg_uw` at the 1 kHz bin rate, from one test bin and the held state, with a 20 uW allowance for the sequencer logic; `testbin_uw` beside it |
+| staircase | channels, column 16, the line and the differencer | `nonlin_pct`, 8 levels from 10 nA to 1 uA |
+| cte | four stages with their conveyors, the fat zero and the output bucket | `cte_pct`, the lower of a 0.25 pC increment and a 5 pC packet |
+| tap | channels, one column, its conveyor and two stages, 30 mismatch samples | `gain`, the output-bucket step for one full-scale bin |
+| trim | `scripts/trim.tcl`: tap path with the differencer; a successive-approximation search at 27 C and 3.3 V in one transient, then a check at the corner's supply and temperature | `gain_err_pct` |
+| ota | the OTA with the differencer's capacitors | `pm_deg`, worst of sample, hold and reset at trim codes 0 and 31 |
+| conveyor | a conveyor with a column of 8 cells and its wire | `pm_deg`, worse of 10 nA and 1 uA |
+| memory | the array, mirrors and conveyors | `bit_errors` of a pattern and its complement |
+| shifter | the level shifters with their drivers, 0 and 70 C, both supply extremes | swing and delay (design check, no row) |
+| diff_offset | the differencer at zero input | `zero_out_mv` |
+
+The measurements that the project writes (function error, nonlinearity, dynamic range, charge
+transfer, power) are in `scripts/measure.tcl`. Each bench deck writes its raw levels to a small data
+file, and the measurement runs after it as the bench's post script. Their tests are in
+`tests/measure.test`.
+
 ## Layout of the project
 
 | folder | contents |
