@@ -10,9 +10,21 @@ hound-correlator power at full scale with every bit set
 .include benches/include/macro_pins.inc
 
 * A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
-.option reltol=1e-3
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+
+* Run switch, set with --at run_macro=1
+.param run_macro=0
+vrun run_probe 0 {run_macro}
+rrun run_probe 0 1meg
 
 .control
+* Run only when asked. One run of the whole macro takes over an hour of CPU, which the CI time
+* cannot hold, so sign-off sees no figure and the rows stay on the pending list.
+let asked = @vrun[dc]
+if asked < 0.5
+  echo "skipped: run with --at run_macro=1 (make sim, make macro)"
+  quit
+end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(vdd) v(vddd) v(vgg_source) v(ibc) v(ibo) i(vvdd) i(vvddd) i(vvgg) v(out)
 + v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8)

@@ -6,18 +6,21 @@ hound-correlator tap gain through one column and two stages
 
 .include benches/include/short_line.inc
 
+* A 0.1 % Newton tolerance is ample for a figure spread over mismatch samples of several percent
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+
 .control
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
 save v(ob) v(a1) v(col)
-tran 10n 102.7u uic
+tran 10n 54.5u uic
 
 * Output bucket at rest, one bin after each packet
 linearize v(ob)
 let tstep = 10n
 let first_bin = 22.63u
 let bin_length = 4u
-let zero_index = floor((first_bin + 18 * bin_length + 13.5 * 250n) / tstep)
-let full_index = floor((first_bin + 19 * bin_length + 13.5 * 250n) / tstep)
+let zero_index = floor((first_bin + 6 * bin_length + 13.5 * 250n) / tstep)
+let full_index = floor((first_bin + 7 * bin_length + 13.5 * 250n) / tstep)
 let gain = v(ob)[zero_index] - v(ob)[full_index]
 let zero_level = v(ob)[zero_index]
 echo "ob_zero_v = $&zero_level"

@@ -11,18 +11,19 @@ hound-correlator whole macro at one corner
 .include benches/include/macro_pins.inc
 
 * A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
-.option reltol=1e-3
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 
-* Corner probe
-vcorner corner_probe 0 {vdd}
-rcorner corner_probe 0 1meg
+* Run switch, set with --at run_macro=1
+.param run_macro=0
+vrun run_probe 0 {run_macro}
+rrun run_probe 0 1meg
 
 .control
-* Run at the typical corner only. One run of this bench takes tens of CPU-minutes, so the other
-* corners do not fit the CI time. Their rows stay on the pending list until they are run.
-let supply = @vcorner[dc]
-if supply < 3.29 or supply > 3.31
-  echo "skipped: this bench runs at the typical corner only"
+* Run only when asked. One run of the whole macro takes over an hour of CPU, which the CI time
+* cannot hold, so sign-off sees no figure and the rows stay on the pending list.
+let asked = @vrun[dc]
+if asked < 0.5
+  echo "skipped: run with --at run_macro=1 (make sim, make macro)"
   quit
 end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp

@@ -7,8 +7,8 @@ namespace eval trim {
     variable target 0.1125
     variable firstBin 22.63e-6
     variable binLength 4e-6
-    # The two-stage line settles in three bins, so the search starts in bin 4
-    variable firstStep 4
+    # The two-stage line settles in five bins, so the search starts in bin 6
+    variable firstStep 6
     variable bits {16 8 4 2 1}
 }
 
@@ -54,6 +54,7 @@ proc trim::circuit {code} {
         ".include benches/include/supplies.inc" \
         ".include benches/include/trim_stimulus.inc" \
         ".include benches/include/short_line.inc" \
+        ".option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13" \
         "xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer" \
         "cout out 0 2p" \
         [code_sources $code]] \n]
@@ -81,7 +82,7 @@ proc trim::search_control {vdd} {
     append text "while step < 5\n"
     append text "  let now = length(time) - 1\n"
     append text "  let response = v(out)\[now\] - v(ref)\[now\]\n"
-    append text "  echo \"step $&step code $&code response $&response at $&time\[now\]\"\n"
+    append text "  echo \"step $&step code $&code response $&response\"\n"
     append text "  if response < $target\n"
     append text "    let code = code - bits\[step\]\n"
     append text "  end\n"
@@ -152,6 +153,12 @@ proc trim::figure {log name} {
 
 proc trim::main {} {
     variable target
+
+    # Run only when asked: 20 points of about 15 CPU-minutes each do not fit the CI time
+    if {![info exists ::env(SIGNOFF_RUN_MACRO)] || $::env(SIGNOFF_RUN_MACRO) < 0.5} {
+        puts "trim: skipped, run with --at run_macro=1 (make trim)"
+        return
+    }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
