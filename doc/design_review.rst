@@ -79,7 +79,8 @@ on the pending list in ``signoff/pending``.
      - About 1,750 PSP devices and 34 bins put all locked rows at 470 to 620 core-minutes against 240.
      - serious
      - A budget per bench, short lines for tap and cte, CLK kept in the digital domain, and 10 ns
-       print steps.
+       print steps. The finding still holds: one whole-macro run takes over an hour of CPU, so
+       the macro benches and the trim sweep run outside CI and their rows are pending.
      - run times printed by ``make test``
    * - 11
      - The kT/C noise of the line's 33 resets is 0.7 to 1 mV rms at OUT, which no transient shows.

@@ -66,3 +66,19 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        budget, and the boost adds about 0.48 VDD.
      - Not fixed yet. A transfer-gate high level 0.15 to 0.2 V below VGG restores the margin
        (3.09 V at the typical corner with VGG at 2.25 V).
+   * - Whole-macro benches take over an hour of CPU a run (open)
+     - Every output edge of the sequencer costs about 130 time points through the shifters,
+       drivers and plate loads, and each point evaluates about 1,830 PSP devices. The
+       co-simulation also holds the largest step at 10 ns. A four-stage bench at 324 devices
+       needs about 40 CPU-seconds a test bin.
+     - XSPICE's trtol cut is overridden (``set xtrtol=7``) and the macro benches run with looser
+       Newton tolerances, which halved the time. It is still too slow for CI, so ``whole``,
+       ``residual``, ``power`` and the trim sweep run only when asked (``make sim``, ``make macro``,
+       ``make trim``) and their rows stay pending.
+   * - ngspice crashed when a transient ended exactly on a bin boundary
+     - The co-simulation's last event fell on the stop time.
+     - Transients stop between bin boundaries.
+   * - The trim search misread its first step
+     - After four bins the two-stage line had not settled, and the first response was 12 % high,
+       so the search kept the wrong bit.
+     - The search starts in bin 6.

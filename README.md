@@ -24,7 +24,41 @@ inputs, and its correlated double sampling cancels what every packet collects al
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor schematics with estimated wire loads (no block is drawn
+yet) and from the sign-off run of `make test` unless the run column says otherwise. The limits
+are the specification's. Rows that are not met, or not run, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+| row | limit | result | corners | run |
+|---|---|---|---|---|
+| function_typical, function | error at most 8 % FS | not measured: one whole-macro run takes over an hour of CPU, so CI does not run it | none | `make sim` (no finished run yet) |
+| nonlinearity | at most 2 % FS | not measured yet: the staircase at tt had not finished when this table was written | tt only in CI | sign-off, staircase |
+| dynamic_range | at least 40 dB | not measured (whole-macro run) | none | `make macro` |
+| cte | at least 99.3 % a stage | 99.78 % (ss_cold) to 99.82 % (sf_cold); the fs_hot run stops with "timestep too small" | tt, ss_cold, ff_hot, sf_cold | sign-off, cte |
+| tap_sigma | sigma/mean at most 4 % | 12.4 % (gain 47 to 73 mV, mean 58 mV), not met; the cause is not found yet | tt, 30 mismatch samples | sign-off, tap |
+| trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
+| ota_phase_margin | at least 55 degrees | 80.1 degrees (sf_cold) to 81.3 degrees (fs_hot) | all five | sign-off, ota |
+| conveyor_phase_margin | at least 45 degrees | 61.3 degrees (ff_hot) to 65.8 degrees (ss_cold) | all five | sign-off, conveyor |
+| template_memory | 0 bit errors | 0 at every corner | all five | sign-off, memory |
+| power | at most 350 uW at 1 kHz | not measured (whole-macro run) | none | `make macro` |
+| model rows, sequencer rows | | not built yet | | |
+
+The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
+`doc/results/diff_offset.txt`): 29 samples ran, with a mean of 0.094 mV, a sigma of 0.067 mV and
+a range of -0.055 to 0.232 mV. Sample 27 failed its operating point and has no result.
+
+The bucket voltages stay between 0.28 V and 3.45 V in the cte bench over four corners. The boosted
+empty bucket exceeds the voltage budget's VDD - 0.2 V at every corner, because the wide transfer
+devices put the empty level VR near 1.53 V (see `doc/failures.rst`).
+
+The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
+the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
+most 6.5 ns of shifter delay (13.1 ns with the driver and its load) at ss_cold, over 0 and 70 C and
+VDDD 1.08 and 1.32 V against VDD 3.0 and 3.6 V.
+
+Run times in the sign-off run of `make test` (wall seconds on 8 busy cores, printed by `make
+run-times`): memory 221 to 656 s (sf_cold), cte 321 to 349 s, tap 191 to 241 s a sample, ota and
+conveyor under 20 s. The plan's budget was 3 minutes for memory and 1 minute for cte and tap.
 
 ## Set-up and use
 
