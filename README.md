@@ -134,6 +134,11 @@ ngspice's digital domain (XSPICE `d_cosim` running Icarus), ramp the supplies fr
 low for 2 us, and then run the 80-tick line clear and 17 warm-up bins before anything is measured.
 Channel inputs come from current sources with 0.2 pF and 100 MOhm to ground, and OUT drives 2 pF.
 
+One run of a macro bench takes over an hour of CPU, which the CI time cannot hold. The `whole`,
+`residual` and `power` decks and the trim sweep therefore run only when the parameter `run_macro` is
+1 (`make sim`, `make macro`, `make trim` pass `--at run_macro=1`). In `make test` they print no
+figure and their rows stay on the pending list. The staircase runs at the typical corner only.
+
 | bench | circuit | figure |
 |---|---|---|
 | whole | the macro with the template of `tests/cases/whole.case` and a three-bin event | `error_pct`, the largest output error over the event's whole pass after one gain fit, in % of full scale |
