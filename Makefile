@@ -7,7 +7,7 @@ COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 CASES := whole residual power tap staircase trim
 STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
 
-.PHONY: all rtl stimulus sim macro trim unit test mismatch run-times clean
+.PHONY: all rtl stimulus sim macro trim staircase unit test mismatch run-times clean
 
 all: rtl
 
@@ -26,16 +26,20 @@ benches/include/%_stimulus.inc: tests/cases/%.case scripts/stimulus.tcl scripts/
 
 # Run the whole macro at the typical corner
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at run_macro=1
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at run_long=1
 
 # Run the trim procedure at the typical corner's four supply and temperature points
 trim: rtl
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at run_macro=1
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at run_long=1
+
+# Run the staircase at the typical corner
+staircase: rtl
+	$(SIGNOFF) sim $(CONFIG) staircase --corner tt --at run_long=1
 
 # Run the other macro benches at the typical corner
 macro: rtl
-	$(SIGNOFF) sim $(CONFIG) residual --corner tt --at run_macro=1
-	$(SIGNOFF) sim $(CONFIG) power --corner tt --at run_macro=1
+	$(SIGNOFF) sim $(CONFIG) residual --corner tt --at run_long=1
+	$(SIGNOFF) sim $(CONFIG) power --corner tt --at run_long=1
 
 # Run the measurement tests
 unit:

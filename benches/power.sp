@@ -12,9 +12,9 @@ hound-correlator power at full scale with every bit set
 * A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 
-* Run switch, set with --at run_macro=1
-.param run_macro=0
-vrun run_probe 0 {run_macro}
+* Run switch, set with --at run_long=1
+.param run_long=0
+vrun run_probe 0 {run_long}
 rrun run_probe 0 1meg
 
 .control
@@ -22,7 +22,7 @@ rrun run_probe 0 1meg
 * cannot hold, so sign-off sees no figure and the rows stay on the pending list.
 let asked = @vrun[dc]
 if asked < 0.5
-  echo "skipped: run with --at run_macro=1 (make sim, make macro)"
+  echo "skipped: run with --at run_long=1 (make sim, make macro)"
   quit
 end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp

@@ -69,16 +69,17 @@ cout out 0 2p
 xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 
-* Corner probe
-vcorner corner_probe 0 {vdd}
-rcorner corner_probe 0 1meg
+* Run switch, set with --at run_long=1
+.param run_long=0
+vrun run_probe 0 {run_long}
+rrun run_probe 0 1meg
 
 .control
-* Run at the typical corner only. One run of this bench takes tens of CPU-minutes, so the other
-* corners do not fit the CI time. Their rows stay on the pending list until they are run.
-let supply = @vcorner[dc]
-if supply < 3.29 or supply > 3.31
-  echo "skipped: this bench runs at the typical corner only"
+* Run only when asked. One run takes over 45 minutes of CPU, which the CI time cannot hold, so
+* sign-off sees no figure and the row stays on the pending list.
+let asked = @vrun[dc]
+if asked < 0.5
+  echo "skipped: run with --at run_long=1 (make staircase)"
   quit
 end
 shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp

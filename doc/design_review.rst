@@ -80,7 +80,7 @@ on the pending list in ``signoff/pending``.
      - serious
      - A budget per bench, short lines for tap and cte, CLK kept in the digital domain, and 10 ns
        print steps. The finding still holds: one whole-macro run takes over an hour of CPU, so
-       the macro benches and the trim sweep run outside CI and their rows are pending.
+       the macro benches, the staircase and the trim sweep run outside CI and their rows are pending.
      - run times printed by ``make test``
    * - 11
      - The kT/C noise of the line's 33 resets is 0.7 to 1 mV rms at OUT, which no transient shows.

@@ -73,8 +73,9 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        needs about 40 CPU-seconds a test bin.
      - XSPICE's trtol cut is overridden (``set xtrtol=7``) and the macro benches run with looser
        Newton tolerances, which halved the time. It is still too slow for CI, so ``whole``,
-       ``residual``, ``power`` and the trim sweep run only when asked (``make sim``, ``make macro``,
-       ``make trim``) and their rows stay pending.
+       ``residual``, ``power``, ``staircase`` (over 45 minutes at the typical corner) and the trim
+       sweep run only when asked (``make sim``, ``make macro``, ``make staircase``, ``make trim``)
+       and their rows stay pending.
    * - ngspice crashed when a transient ended exactly on a bin boundary
      - The co-simulation's last event fell on the stop time.
      - Transients stop between bin boundaries.

@@ -155,8 +155,8 @@ proc trim::main {} {
     variable target
 
     # Run only when asked: 20 points of about 15 CPU-minutes each do not fit the CI time
-    if {![info exists ::env(SIGNOFF_RUN_MACRO)] || $::env(SIGNOFF_RUN_MACRO) < 0.5} {
-        puts "trim: skipped, run with --at run_macro=1 (make trim)"
+    if {![info exists ::env(SIGNOFF_RUN_LONG)] || $::env(SIGNOFF_RUN_LONG) < 0.5} {
+        puts "trim: skipped, run with --at run_long=1 (make trim)"
         return
     }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD} {

@@ -32,7 +32,7 @@ are the specification's. Rows that are not met, or not run, are listed with thei
 | row | limit | result | corners | run |
 |---|---|---|---|---|
 | function_typical, function | error at most 8 % FS | not measured: one whole-macro run takes over an hour of CPU, so CI does not run it | none | `make sim` (no finished run yet) |
-| nonlinearity | at most 2 % FS | not measured yet: the staircase at tt had not finished when this table was written | tt only in CI | sign-off, staircase |
+| nonlinearity | at most 2 % FS | not measured: the staircase at tt did not finish within 45 minutes | none | `make staircase` (no finished run yet) |
 | dynamic_range | at least 40 dB | not measured (whole-macro run) | none | `make macro` |
 | cte | at least 99.3 % a stage | 99.78 % (ss_cold) to 99.82 % (sf_cold); the fs_hot run stops with "timestep too small" | tt, ss_cold, ff_hot, sf_cold | sign-off, cte |
 | tap_sigma | sigma/mean at most 4 % | 12.4 % (gain 47 to 73 mV, mean 58 mV), not met; the cause is not found yet | tt, 30 mismatch samples | sign-off, tap |
@@ -134,10 +134,11 @@ ngspice's digital domain (XSPICE `d_cosim` running Icarus), ramp the supplies fr
 low for 2 us, and then run the 80-tick line clear and 17 warm-up bins before anything is measured.
 Channel inputs come from current sources with 0.2 pF and 100 MOhm to ground, and OUT drives 2 pF.
 
-One run of a macro bench takes over an hour of CPU, which the CI time cannot hold. The `whole`,
-`residual` and `power` decks and the trim sweep therefore run only when the parameter `run_macro` is
-1 (`make sim`, `make macro`, `make trim` pass `--at run_macro=1`). In `make test` they print no
-figure and their rows stay on the pending list. The staircase runs at the typical corner only.
+One run of a macro bench takes over an hour of CPU, and the staircase over 45 minutes, which the
+CI time cannot hold. The `whole`, `residual`, `power` and `staircase` decks and the trim sweep
+therefore run only when the parameter `run_long` is 1 (`make sim`, `make macro`, `make staircase`
+and `make trim` pass `--at run_long=1`). In `make test` they print no figure and their rows stay
+on the pending list.
 
 | bench | circuit | figure |
 |---|---|---|
