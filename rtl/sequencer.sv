@@ -19,7 +19,7 @@ module sequencer (
   localparam int ClearTicks = 80;
   localparam int TestTicks = 16;
   localparam int ProductionTicks = 4000;
-  localparam int WarmupBins = 17;
+  localparam int WarmupBins = 18;
 
   typedef enum logic [1:0] {
     Idle,

@@ -1,41 +1,25 @@
-// Sequencer with its bench clock for ngspice
+// Sequencer for ngspice's d_cosim
 
-`timescale 10ns / 10ns
-
+// The d_cosim shim passes one input vector and one output vector, most
+// significant bit first, so the ports are packed in the deck's order.
 module sequencer_cosim (
-    input  logic [0:1] control,
-    output logic [0:9] phases
+    input  logic [2:0] control,
+    output logic [8:0] phases
 );
 
-  logic clk = 1'b0;
-
-  // Start CLK at 4 MHz (130 ns low, 120 ns high) once the supplies have ramped.
-  // The 10 ns time unit equals the benches' largest analog step, so a step
-  // that ngspice rejects after Icarus has moved on never falls a whole unit
-  // behind, which the co-simulation cannot roll back.
-  initial begin
-    #150;
-    forever begin
-      #13 clk = 1'b1;
-      #12 clk = 1'b0;
-    end
-  end
-
   sequencer core (
-      .clk  (clk),
-      .rst_n(control[0]),
-      .test (control[1]),
-      .phi1 (phases[0]),
-      .phi2 (phases[1]),
-      .phi3 (phases[2]),
-      .rst  (phases[3]),
+      .clk  (control[2]),
+      .rst_n(control[1]),
+      .test (control[0]),
+      .phi1 (phases[8]),
+      .phi2 (phases[7]),
+      .phi3 (phases[6]),
+      .rst  (phases[5]),
       .rstr (phases[4]),
-      .smp  (phases[5]),
-      .valid(phases[6]),
-      .tg1  (phases[7]),
-      .tg2  (phases[8])
+      .smp  (phases[3]),
+      .valid(phases[2]),
+      .tg1  (phases[1]),
+      .tg2  (phases[0])
   );
-
-  assign phases[9] = clk;
 
 endmodule

@@ -50,7 +50,7 @@ module sequencer_tb;
   task automatic check_bin(input int bin, input int ticks);
     for (int tick = 0; tick < ticks; tick++) begin
       int phase = (tick > 15) ? 15 : tick;
-      logic [8:0] expected = plates(phase, bin >= 17);
+      logic [8:0] expected = plates(phase, bin >= 18);
       // sample a quarter and three quarters into the tick
       #62.5;
       expected[1:0] = (tick == 0 && bin == 0) ? 2'b11 : gates_early(phase);
@@ -84,7 +84,7 @@ module sequencer_tb;
       #62.5;
     end
 
-    // Test bins, with VALID only from bin 17
+    // Test bins, with VALID only from bin 18
     for (int bin = 0; bin < 20; bin++) begin
       check_bin(bin, 16);
     end
