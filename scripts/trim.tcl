@@ -54,7 +54,6 @@ proc trim::circuit {code} {
         ".include benches/include/supplies.inc" \
         ".include benches/include/trim_stimulus.inc" \
         ".include benches/include/short_line.inc" \
-        ".option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13" \
         "xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer" \
         "cout out 0 2p" \
         [code_sources $code]] \n]
@@ -73,7 +72,7 @@ proc trim::search_control {vdd} {
         lappend reads [sample_time $bin]
     }
     set last [lindex $reads end]
-    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp\n"
+    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer.so sequencer.so\n"
     append text "save v(out) v(ref)\n"
     append text [join $stops \n] \n
     append text "tran 10n [format %.9g [expr {$last + 100e-9}]]\n"
@@ -103,7 +102,7 @@ proc trim::search_control {vdd} {
 proc trim::check_control {} {
     variable firstStep
     set bin [expr {$firstStep + 1}]
-    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp\n"
+    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer.so sequencer.so\n"
     append text "save v(out) v(ref)\n"
     append text "tran 10n [format %.9g [expr {[sample_time $bin] + 100e-9}]]\n"
     append text "linearize v(out) v(ref)\n"

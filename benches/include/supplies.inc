@@ -5,8 +5,13 @@ vvddd vddd 0 pwl(0 0 0.5u {vddd})
 vvgg vgg_source 0 pwl(0 0 0.5u 2.4)
 rvgg vgg_source vgg 10k
 vvbias vbias 0 pwl(0 0 0.5u {vdd})
-iibc vbias ibc 1u
-iibo vbias ibo 1u
+
+* Bias pin references
+* Each 1 uA source runs out of compliance near its supply, as a real reference does. An ideal
+* source forced into the bare reference diode let the solver's first iteration after a switching
+* edge drive the bias lines to where the transistor model returns NaN.
+bibc vbias ibc i=1u*tanh((v(vbias)-v(ibc))/0.2)
+bibo vbias ibo i=1u*tanh((v(vbias)-v(ibo))/0.2)
 cibc ibc 0 0.2p
 cibo ibo 0 0.2p
 vrst_n rst_n 0 pwl(0 0 2u 0 2.02u {vddd})
