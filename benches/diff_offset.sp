@@ -3,20 +3,29 @@ Differencer output at zero input
 .include circuits/phase_drivers.sp
 
 * supplies and bias references, 1 uA each
-vsupply vdd 0 {vdd}
-vcore vddd 0 {vddd}
-vgate vgg_pin 0 2.4
+* Everything ramps up in 0.5 us from zero, so the run starts with uic and needs no operating point.
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
+vcore vddd 0 pwl(0 0 0.5u {vddd})
+vgate vgg_pin 0 pwl(0 0 0.5u 2.4)
 rgate vgg_pin vgg 10k
 xgatecap vgg 0 cap_cmim w=115u l=115u
-inbo vdd nbo 1u
+inbo vdd nbo pwl(0 0 0.5u 1u)
 xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
-ipbo pbo 0 1u
+ipbo pbo 0 pwl(0 0 0.5u 1u)
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
 
 * REF divider with its decoupling
-xrefhi vdd ref 0 rhigh w=0.5u l=680u
-xreflo ref 0 0 rhigh w=0.5u l=680u
+vsensehigh vdd refhigh 0
+xrefhi refhigh ref 0 rhigh w=0.5u l=680u
+xreflo ref reflow 0 rhigh w=0.5u l=680u
+vsenselow reflow 0 0
 xrefcap ref 0 cap_cmim w=115u l=115u
+
+* speed up the divider a hundredfold until tick 12 of the first bin
+* From zero, its 22 us time constant would leave REF drifting by mV a bin at the measured bins.
+* The extra current is the divider's own net current, so REF settles at the divider's value with
+* its mismatch.
+bstart ref 0 i = time < 3u ? 100 * (i(vsenselow) - i(vsensehigh)) : 0
 
 * sequencer outputs at core level, 4 us test bin of 250 ns ticks
 .param tick=250n bin=4u edge=2n
@@ -38,18 +47,14 @@ vbucket bucket_drive 0 1.0
 rbucket bucket_drive ob 100k
 xbucket ob 0 cap_cmim w=51.6u l=51.6u
 
-* Some mismatch draws leave the drivers' operating point unsolved without a shunt on every node.
-* At 1 TOhm it moves the summing node by less than 0.01 mV over a bin.
-.option rshunt=1e12
-
 .control
-echo "running three test bins"
-tran 10n 12u
+echo "running four test bins"
+tran 10n 16u uic
 let zero_out_v = -1e6
 let previous_bin_v = -1e6
 let difference = v(out) - v(ref)
-meas tran zero_out_v find difference at=11.99u
-meas tran previous_bin_v find difference at=7.99u
+meas tran zero_out_v find difference at=15.99u
+meas tran previous_bin_v find difference at=11.99u
 if zero_out_v > -1e5
   let zero_out_mv = zero_out_v*1000
   let previous_bin_mv = previous_bin_v*1000

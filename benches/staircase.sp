@@ -46,7 +46,7 @@ xcell8 col g8 casn wl8 bl1 blb1 vdd 0 template_cell
 rwl8 wld8 wl8 2k
 rbl1 bld1 bl1 2k
 rblb1 blbd1 blb1 2k
-ccol col 0 100f
+xwirecol col 0 column_wire
 
 * Conveyor 16, the fat zero and the line
 xconveyor col a16 p3 p3b nbc pbc vdd 0 conveyor
@@ -69,22 +69,10 @@ cout out 0 2p
 xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 
-* Run switch, set with --at run_long=1
-.param run_long=0
-vrun run_probe 0 {run_long}
-rrun run_probe 0 1meg
-
 .control
-* Run only when asked. One run takes over 45 minutes of CPU, which the CI time cannot hold, so
-* sign-off sees no figure and the row stays on the pending list.
-let asked = @vrun[dc]
-if asked < 0.5
-  echo "skipped: run with --at run_long=1 (make staircase)"
-  quit
-end
-shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
+shell ln -sf $ROOT/build/rtl/sequencer.so sequencer.so
 save v(out) v(ref) v(ob) v(col) v(iin1)
-tran 10n 154.7u uic
+tran 10n 158.7u uic
 
 * Sample OUT at the end of every level bin and the bin after it
 linearize v(out) v(ref)
@@ -92,8 +80,8 @@ let tstep = 10n
 let first_bin = 22.63u
 let bin_length = 4u
 echo "# bin out_minus_ref" > staircase.dat
-let bin = 17
-while bin < 33
+let bin = 18
+while bin < 34
   let index = floor((first_bin + (bin + 1) * bin_length - 30n) / tstep)
   let sample = v(out)[index] - v(ref)[index]
   echo "$&bin $&sample" >> staircase.dat

@@ -6,11 +6,8 @@ hound-correlator tap gain through one column and two stages
 
 .include benches/include/short_line.inc
 
-* A 0.1 % Newton tolerance is ample for a figure spread over mismatch samples of several percent
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
-
 .control
-shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
+shell ln -sf $ROOT/build/rtl/sequencer.so sequencer.so
 save v(ob) v(a1) v(col)
 tran 10n 54.5u uic
 

@@ -10,53 +10,44 @@ hound-correlator whole macro at one corner
 
 .include benches/include/macro_pins.inc
 
-* A 0.1 % Newton tolerance is ample for a figure judged in percent of full scale
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
-
-* Run switch, set with --at run_long=1
-.param run_long=0
-vrun run_probe 0 {run_long}
-rrun run_probe 0 1meg
-
 .control
-* Run only when asked. One run of the whole macro takes over an hour of CPU, which the CI time
-* cannot hold, so sign-off sees no figure and the rows stay on the pending list.
-let asked = @vrun[dc]
-if asked < 0.5
-  echo "skipped: run with --at run_long=1 (make sim, make macro)"
-  quit
-end
-shell ln -sf $ROOT/build/rtl/sequencer_cosim.vvp sequencer_cosim.vvp
-save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8)
-+ v(xdut.a9) v(xdut.a10) v(xdut.a11) v(xdut.a12) v(xdut.a13) v(xdut.a14) v(xdut.a15) v(xdut.a16)
-+ v(xdut.xline.b2) v(xdut.xline.b3) v(xdut.xline.b4) v(xdut.xline.b5) v(xdut.xline.b6) v(xdut.xline.b7) v(xdut.xline.b8) v(xdut.xline.b9)
-+ v(xdut.xline.b10) v(xdut.xline.b11) v(xdut.xline.b12) v(xdut.xline.b13) v(xdut.xline.b14) v(xdut.xline.b15) v(xdut.xline.b16) v(xdut.ob)
-+ v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8)
-+ v(xdut.col1) v(xdut.col2) v(xdut.col3) v(xdut.col4) v(xdut.col5) v(xdut.col6) v(xdut.col7) v(xdut.col8)
-+ v(xdut.col9) v(xdut.col10) v(xdut.col11) v(xdut.col12) v(xdut.col13) v(xdut.col14) v(xdut.col15) v(xdut.col16)
-+ v(out) v(ref) v(valid)
-tran 10n 168.7u uic
+shell ln -sf $ROOT/build/rtl/sequencer.so sequencer.so
+save v(out) v(ref) v(valid) v(vddd) v(phi3d) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8) v(xdut.a9) v(xdut.a10) v(xdut.a11) v(xdut.a12) v(xdut.a13) v(xdut.a14) v(xdut.a15) v(xdut.a16) v(xdut.xline.b2) v(xdut.xline.b3) v(xdut.xline.b4) v(xdut.xline.b5) v(xdut.xline.b6) v(xdut.xline.b7) v(xdut.xline.b8) v(xdut.xline.b9) v(xdut.xline.b10) v(xdut.xline.b11) v(xdut.xline.b12) v(xdut.xline.b13) v(xdut.xline.b14) v(xdut.xline.b15) v(xdut.xline.b16) v(xdut.ob) v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8) v(xdut.col1) v(xdut.col2) v(xdut.col3) v(xdut.col4) v(xdut.col5) v(xdut.col6) v(xdut.col7) v(xdut.col8) v(xdut.col9) v(xdut.col10) v(xdut.col11) v(xdut.col12) v(xdut.col13) v(xdut.col14) v(xdut.col15) v(xdut.col16)
+tran 10n 182.7u uic
 
-* Sample OUT at the end of every valid bin
+* Record every phi3 pulse where the sequencer hands it to the macro
+let half = 0.5 * v(vddd)[length(time) - 1]
+echo "# pulse width_s" > phi3.dat
+let pulse = 1
+while pulse <= 40
+  let phi3_rise = -1
+  let phi3_fall = -2
+  meas tran phi3_rise when v(phi3d)=$&half rise=$&pulse
+  meas tran phi3_fall when v(phi3d)=$&half fall=$&pulse
+  let phi3_width = phi3_fall - phi3_rise
+  if phi3_rise < 0
+    let phi3_width = -1
+  end
+  echo "$&pulse $&phi3_width" >> phi3.dat
+  let pulse = pulse + 1
+end
+
+* Sample OUT and VALID at the end of every bin from the last warm-up bin on
 linearize v(out) v(ref) v(valid) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8) v(xdut.a9) v(xdut.a10) v(xdut.a11) v(xdut.a12) v(xdut.a13) v(xdut.a14) v(xdut.a15) v(xdut.a16) v(xdut.xline.b2) v(xdut.xline.b3) v(xdut.xline.b4) v(xdut.xline.b5) v(xdut.xline.b6) v(xdut.xline.b7) v(xdut.xline.b8) v(xdut.xline.b9) v(xdut.xline.b10) v(xdut.xline.b11) v(xdut.xline.b12) v(xdut.xline.b13) v(xdut.xline.b14) v(xdut.xline.b15) v(xdut.xline.b16) v(xdut.ob) v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8) v(xdut.col1) v(xdut.col2) v(xdut.col3) v(xdut.col4) v(xdut.col5) v(xdut.col6) v(xdut.col7) v(xdut.col8) v(xdut.col9) v(xdut.col10) v(xdut.col11) v(xdut.col12) v(xdut.col13) v(xdut.col14) v(xdut.col15) v(xdut.col16)
 let tstep = 10n
 let first_bin = 22.63u
 let bin_length = 4u
-echo "# bin out_minus_ref" > whole.dat
+echo "# bin out_minus_ref valid_v" > whole.dat
 let bin = 17
-while bin < 36
+while bin < 40
   let index = floor((first_bin + (bin + 1) * bin_length - 30n) / tstep)
   let sample = v(out)[index] - v(ref)[index]
   let flag = v(valid)[index]
-  if flag < 0.5
-    echo "whole: VALID low at the end of bin $&bin"
-    quit 1
-  end
-  echo "$&bin $&sample" >> whole.dat
+  echo "$&bin $&sample $&flag" >> whole.dat
   let bin = bin + 1
 end
 
-* Node extremes after the line clear
+* Find node extremes after the line clear
 let settled = floor(first_bin / tstep)
 let last = length(time) - 1
 let bucket_min = 10
@@ -90,14 +81,15 @@ foreach node xdut.col1 xdut.col2 xdut.col3 xdut.col4 xdut.col5 xdut.col6 xdut.co
     let col_max = high
   end
 end
+let out_low = vecmin(v(out)[settled,last])
+let out_high = vecmax(v(out)[settled,last])
 echo "bucket_min_v = $&bucket_min"
 echo "bucket_max_v = $&bucket_max"
 echo "iin_max_v = $&iin_max"
 echo "col_min_v = $&col_min"
 echo "col_max_v = $&col_max"
-let out_low = vecmin(v(out)[settled,last])
-let out_high = vecmax(v(out)[settled,last])
 echo "out_min_v = $&out_low"
 echo "out_max_v = $&out_high"
+rusage time
 .endc
 .end

@@ -107,49 +107,117 @@ proc measure::cte {values} {
     return [list cte_pct $low cte_small_pct [dict get $worst small] cte_large_pct [dict get $worst large]]
 }
 
-# Average power at the production bin rate from one test bin
+# Average power at the production bin rate from one test bin, with the logic estimate added
 proc measure::power {values} {
     variable tick
     variable productionTicks
     variable activeTicks
-    require $values {bin_energy_j hold_power_w}
+    require $values {bin_energy_j hold_power_w logic_testbin_w logic_hold_w}
     set energy [dict get $values bin_energy_j]
     set hold [dict get $values hold_power_w]
     if {$energy <= 0.0 || $hold <= 0.0} {
         error "bin energy and hold power must be positive"
     }
-    if {[dict exists $values logic_power_w]} {
-        set logic [dict get $values logic_power_w]
-        set energy [expr {$energy + $logic * $activeTicks * $tick}]
-        set hold [expr {$hold + $logic}]
+    set logicActive [dict get $values logic_testbin_w]
+    set logicHold [dict get $values logic_hold_w]
+    if {$logicActive <= 0.0 || $logicHold <= 0.0} {
+        error "the logic estimate must be positive"
     }
+    set activeTime [expr {$activeTicks * $tick}]
     set heldTime [expr {($productionTicks - $activeTicks) * $tick}]
-    set average [expr {($energy + $hold * $heldTime) / ($productionTicks * $tick)}]
-    set testBin [expr {$energy / ($activeTicks * $tick)}]
-    return [list avg_uw [expr {$average * 1e6}] testbin_uw [expr {$testBin * 1e6}] hold_uw [expr {$hold * 1e6}]]
+    set binTime [expr {$productionTicks * $tick}]
+    set energy [expr {$energy + $logicActive * $activeTime}]
+    set hold [expr {$hold + $logicHold}]
+    set average [expr {($energy + $hold * $heldTime) / $binTime}]
+    set logic [expr {($logicActive * $activeTime + $logicHold * $heldTime) / $binTime}]
+    return [list avg_uw [expr {$average * 1e6}] testbin_uw [expr {$energy / $activeTime * 1e6}] \
+        hold_uw [expr {$hold * 1e6}] logic_est_uw [expr {$logic * 1e6}]]
 }
 
-# Full scale over the largest zero-input residual
-proc measure::dynamic_range {values} {
-    require $values {full}
-    set zeros {}
-    dict for {key value} $values {
-        if {[string match zero* $key]} {
-            lappend zeros [expr {abs($value)}]
-        }
-    }
+# Full scale over the largest zero-input residual plus the rms noise
+proc measure::dynamic_range {full zeros noise} {
     if {[llength $zeros] == 0} {
         error "no zero-input bins"
     }
-    set residual [tcl::mathfunc::max {*}$zeros]
-    set full [dict get $values full]
     if {$full <= 0.0} {
         error "full-scale output is not positive"
     }
-    if {$residual == 0.0} {
-        error "residual is exactly zero"
+    if {$noise < 0.0} {
+        error "noise is negative"
     }
-    return [list dr_db [expr {20.0 * log10($full / $residual)}] residual_mv [expr {$residual * 1e3}] fs_mv [expr {$full * 1e3}]]
+    set residual 0.0
+    foreach value $zeros {
+        set residual [expr {max($residual, abs($value))}]
+    }
+    set floor [expr {$residual + $noise}]
+    if {$floor == 0.0} {
+        error "residual and noise are both zero"
+    }
+    return [list dr_db [expr {20.0 * log10($full / $floor)}] residual_mv [expr {$residual * 1e3}] \
+        noise_mv [expr {$noise * 1e3}] fs_mv [expr {$full * 1e3}]]
+}
+
+# Widest minus narrowest pulse from rows of (pulse, width)
+proc measure::pulse_spread {rows} {
+    if {[llength $rows] < 2} {
+        error "need at least two pulses"
+    }
+    set widths {}
+    foreach row $rows {
+        lassign $row pulse width
+        if {$width <= 0.0} {
+            error "pulse [expr {int($pulse)}] has no width"
+        }
+        lappend widths $width
+    }
+    set narrowest [tcl::mathfunc::min {*}$widths]
+    set widest [tcl::mathfunc::max {*}$widths]
+    return [list spread_ns [expr {($widest - $narrowest) * 1e9}] min_ns [expr {$narrowest * 1e9}] \
+        max_ns [expr {$widest * 1e9}]]
+}
+
+# VALID low before the first judged bin and high from it on
+proc measure::check_valid {case rows} {
+    set first [dict get $case valid_from]
+    set seen 0
+    foreach row $rows {
+        lassign $row bin output flag
+        set bin [expr {int($bin)}]
+        if {$bin == $first - 1} {
+            incr seen
+            if {$flag > 0.5} {
+                error "VALID high at the end of bin $bin"
+            }
+        } elseif {$bin >= $first && $flag < 0.5} {
+            error "VALID low at the end of bin $bin"
+        }
+    }
+    if {!$seen} {
+        error "no output for bin [expr {$first - 1}]"
+    }
+}
+
+# Outputs of the zero bins, whose ideal differenced output must be zero
+proc measure::zero_outputs {case rows} {
+    if {![dict exists $case zero_bins] || [llength [dict get $case zero_bins]] == 0} {
+        error "case lacks 'zero_bins'"
+    }
+    set ideal [ideal_outputs [dict get $case template] [dict get $case inputs] [dict get $case bins]]
+    set outputs [dict create]
+    foreach row $rows {
+        dict set outputs [expr {int([lindex $row 0])}] [lindex $row 1]
+    }
+    set zeros {}
+    foreach bin [dict get $case zero_bins] {
+        if {![dict exists $ideal $bin] || abs([dict get $ideal $bin]) > 1e-12} {
+            error "bin $bin is not a zero bin of the case"
+        }
+        if {![dict exists $outputs $bin]} {
+            error "no output for bin $bin"
+        }
+        lappend zeros [dict get $outputs $bin]
+    }
+    return $zeros
 }
 
 # Best straight line through (x, y) points
@@ -190,6 +258,28 @@ proc measure::nonlinearity {rows} {
         set worst [expr {max($worst, $deviation)}]
     }
     return [list nonlin_pct [expr {100.0 * $worst / $fullScale}] fs_mv [expr {$fullScale * 1e3}]]
+}
+
+# Gain of the smallest step above the floor against that of the largest, in percent
+proc measure::low_gain {rows floor} {
+    set steps {}
+    foreach row $rows {
+        lassign $row level output
+        if {$level > $floor} {
+            lappend steps [list [expr {$level - $floor}] $output]
+        }
+    }
+    if {[llength $steps] < 2} {
+        error "need at least two levels above the floor"
+    }
+    set sorted [lsort -real -index 0 $steps]
+    lassign [lindex $sorted 0] lowStep lowOutput
+    lassign [lindex $sorted end] highStep highOutput
+    if {$highOutput <= 0.0} {
+        error "the highest level gives no positive output"
+    }
+    return [list gain_low_pct [expr {100.0 * ($lowOutput / $lowStep) / ($highOutput / $highStep)}] \
+        low_step_na [expr {$lowStep * 1e9}]]
 }
 
 # Pair each staircase level with half its rise and fall at the output
@@ -316,8 +406,10 @@ proc measure::expand_case {case} {
         lappend inputs $schedule
     }
     set expanded [dict create template [dict get $case template] bins $bins inputs $inputs]
-    if {[dict exists $case valid_from]} {
-        dict set expanded valid_from [dict get $case valid_from]
+    foreach key {valid_from zero_bins} {
+        if {[dict exists $case $key]} {
+            dict set expanded $key [dict get $case $key]
+        }
     }
     return $expanded
 }
@@ -383,7 +475,7 @@ proc measure::report {figures} {
 # Run one measurement on the files a bench left in its run folder
 proc measure::main {argv} {
     if {[llength $argv] < 1} {
-        error "usage: measure.tcl cte|power|residual|staircase|whole|offsets \[folder\]"
+        error "usage: measure.tcl cte|power|staircase|offsets \[folder\]"
     }
     set kind [lindex $argv 0]
     if {[llength $argv] > 1} {
@@ -398,14 +490,17 @@ proc measure::main {argv} {
             report [cte [read_pairs [file join $folder cte.dat]]]
         }
         power {
-            report [power [read_pairs [file join $folder power.dat]]]
-        }
-        residual {
-            report [dynamic_range [read_pairs [file join $folder residual.dat]]]
+            source [file join [file dirname [info script]] logic_power.tcl]
+            set values [read_pairs [file join $folder power.dat]]
+            set logic [logic_power::estimate [file join $folder logic]]
+            dict set values logic_testbin_w [dict get $logic testbin_w]
+            dict set values logic_hold_w [dict get $logic hold_w]
+            report [power $values]
         }
         staircase {
             set case [read_case [file join [file dirname [info script]] .. tests cases staircase.case]]
-            report [nonlinearity [staircase_points $case [read_rows [file join $folder staircase.dat] 2]]]
+            set points [staircase_points $case [read_rows [file join $folder staircase.dat] 2]]
+            report [concat [nonlinearity $points] [low_gain $points [dict get $case floor]]]
         }
         offsets {
             lassign [sample_figures $folder zero_out_mv] found failed
@@ -420,10 +515,6 @@ proc measure::main {argv} {
                 lappend values $value
             }
             report [spread $values]
-        }
-        whole {
-            set case [expand_case [read_case [file join [file dirname [info script]] .. tests cases whole.case]]]
-            report [function_error $case [read_rows [file join $folder whole.dat] 2]]
         }
         default {
             error "unknown measurement '$kind'"

@@ -44,78 +44,95 @@ test pairs-missing-file "a missing data file fails" -body {
 } -returnCodes error -match glob -result {cannot read*}
 
 # Power at the production bin rate
-test power-known "test-bin energy and held power average to the 1 kHz figure" -body {
-    set figures [measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6]]
-    list [near [dict get $figures avg_uw] 250.5 1e-6] [near [dict get $figures testbin_uw] 375.0 1e-6]
-} -result {1 1}
+test power-known "test-bin energy, held power and the logic estimate average to the 1 kHz figure" -body {
+    set figures [measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6 \
+        logic_testbin_w 5e-6 logic_hold_w 4e-6]]
+    list [near [dict get $figures avg_uw] 254.504 1e-6] [near [dict get $figures testbin_uw] 380.0 1e-6] \
+        [near [dict get $figures hold_uw] 254.0 1e-6] [near [dict get $figures logic_est_uw] 4.004 1e-6]
+} -result {1 1 1 1}
 
-test power-logic "a logic allowance adds to the active and held parts" -body {
-    set figures [measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6 logic_power_w 20e-6]]
-    list [near [dict get $figures avg_uw] 270.5 1e-6] [near [dict get $figures testbin_uw] 395.0 1e-6]
-} -result {1 1}
+test power-logic-missing "a missing logic estimate fails, never counts as zero" -body {
+    measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6 logic_testbin_w 5e-6]
+} -returnCodes error -result {missing 'logic_hold_w'}
+
+test power-logic-zero "a zero logic estimate fails" -body {
+    measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6 logic_testbin_w 0 logic_hold_w 4e-6]
+} -returnCodes error -match glob -result {*logic estimate*}
 
 test power-missing "a missing hold power fails" -body {
-    measure::power [dict create bin_energy_j 1.5e-9]
+    measure::power [dict create bin_energy_j 1.5e-9 logic_testbin_w 5e-6 logic_hold_w 4e-6]
 } -returnCodes error -result {missing 'hold_power_w'}
 
 test power-sign "a negative energy fails" -body {
-    measure::power [dict create bin_energy_j -1.5e-9 hold_power_w 250e-6]
+    measure::power [dict create bin_energy_j -1.5e-9 hold_power_w 250e-6 logic_testbin_w 5e-6 logic_hold_w 4e-6]
 } -returnCodes error -match glob -result {*positive*}
 
 # Dynamic range
-test residual-known "the largest residual sets the range" -body {
-    set figures [measure::dynamic_range [dict create zero1 1e-3 zero2 -2e-3 zero3 0.5e-3 full 0.125]]
-    near [dict get $figures dr_db] [expr {20 * log10(62.5)}] 1e-9
-} -result 1
+test residual-known "the largest residual plus the noise sets the range" -body {
+    set figures [measure::dynamic_range 0.125 {1e-3 -1.5e-3 0.5e-3} 0.5e-3]
+    list [near [dict get $figures dr_db] [expr {20 * log10(62.5)}] 1e-9] [near [dict get $figures noise_mv] 0.5 1e-12]
+} -result {1 1}
 
 test residual-order "the largest residual is found in any position" -body {
-    set figures [measure::dynamic_range [dict create zero1 -2e-3 zero2 0.5e-3 zero3 1e-3 full 0.125]]
+    set figures [measure::dynamic_range 0.125 {-2e-3 0.5e-3 1e-3} 0.0]
     near [dict get $figures residual_mv] 2.0 1e-9
 } -result 1
 
+test residual-noise "the noise is added once, not in power" -body {
+    near [dict get [measure::dynamic_range 1.0 {3e-3} 4e-3] dr_db] [expr {-20 * log10(7e-3)}] 1e-9
+} -result 1
+
 test residual-sign "a negative full-scale output fails" -body {
-    measure::dynamic_range [dict create zero1 1e-3 full -0.125]
+    measure::dynamic_range -0.125 {1e-3} 0.0
 } -returnCodes error -match glob -result {*not positive*}
 
 test residual-missing "no zero-input bins fails" -body {
-    measure::dynamic_range [dict create full 0.125]
+    measure::dynamic_range 0.125 {} 1e-3
 } -returnCodes error -result {no zero-input bins}
 
-# Nonlinearity
-test nonlin-known "a centred bow of 2.5 mV on 125 mV is 2 %" -body {
-    set rows [list {0 1.25e-3} [list 0.5e-6 [expr {0.0625 - 2.5e-3}]] [list 1e-6 [expr {0.125 + 1.25e-3}]]]
-    set figures [measure::nonlinearity $rows]
-    list [near [dict get $figures nonlin_pct] 2.0 1e-9] [near [dict get $figures fs_mv] 125.0 1e-9]
+test residual-noise-sign "a negative noise fails" -body {
+    measure::dynamic_range 0.125 {1e-3} -1e-3
+} -returnCodes error -result {noise is negative}
+
+# Pulse width spread
+test pulse-known "250 and 249.9 ns pulses spread by 0.1 ns" -body {
+    set figures [measure::pulse_spread {{1 250e-9} {2 249.9e-9} {3 250e-9}}]
+    list [near [dict get $figures spread_ns] 0.1 1e-6] [near [dict get $figures max_ns] 250.0 1e-6]
 } -result {1 1}
 
-test nonlin-order "the bow is found with either sign" -body {
-    set rows [list [list 0 -1.25e-3] [list 0.5e-6 [expr {0.0625 + 2.5e-3}]] [list 1e-6 [expr {0.125 - 1.25e-3}]]]
-    near [dict get [measure::nonlinearity $rows] nonlin_pct] 2.0 1e-9
+test pulse-order "the narrowest pulse is found in either order" -body {
+    set first [measure::pulse_spread {{1 200e-9} {2 250e-9}}]
+    set second [measure::pulse_spread {{1 250e-9} {2 200e-9}}]
+    list [near [dict get $first spread_ns] 50.0 1e-6] [near [dict get $second spread_ns] 50.0 1e-6] \
+        [near [dict get $second min_ns] 200.0 1e-6]
+} -result {1 1 1}
+
+test pulse-swapped "a fall before its rise fails" -body {
+    measure::pulse_spread {{1 -250e-9} {2 250e-9}}
+} -returnCodes error -result {pulse 1 has no width}
+
+test pulse-missing "a pulse whose edge was not found fails" -body {
+    measure::pulse_spread {{1 250e-9} {2 -1}}
+} -returnCodes error -result {pulse 2 has no width}
+
+# Gain of the smallest step
+test low-gain-known "a 10 nA step that reads 0.6 of the 1 uA gain is 60 %" -body {
+    set figures [measure::low_gain {{1e-6 0.125} {2e-8 0.00075} {1e-8 0.0} {1.1e-7 0.0125}} 1e-8]
+    list [near [dict get $figures gain_low_pct] [expr {60.0 * 0.99}] 1e-9] [near [dict get $figures low_step_na] 10.0 1e-9]
+} -result {1 1}
+
+test low-gain-order "the levels are found in any order" -body {
+    set figures [measure::low_gain {{2e-8 0.0025} {1.01e-6 0.125} {1e-8 0.0}} 1e-8]
+    near [dict get $figures gain_low_pct] 200.0 1e-9
 } -result 1
 
-test nonlin-straight "a straight line has no nonlinearity" -body {
-    set rows {{1e-8 1.25e-3} {1e-7 12.5e-3} {1e-6 0.125}}
-    near [dict get [measure::nonlinearity $rows] nonlin_pct] 0.0 1e-9
-} -result 1
+test low-gain-floor "a level at the floor is no step" -body {
+    measure::low_gain {{1e-8 0.0} {1e-6 0.125}} 1e-8
+} -returnCodes error -result {need at least two levels above the floor}
 
-test nonlin-sign "an output that falls with input fails" -body {
-    measure::nonlinearity {{1e-8 0.1} {1e-7 0.05} {1e-6 0.0}}
-} -returnCodes error -result {output falls with input}
-
-test staircase-pairs "each level pairs with half its rise and fall" -body {
-    set case [dict create events {3 {1e-7 1e-7} 5 {1e-6 1e-6}}]
-    set points [measure::staircase_points $case {{3 0.02} {4 -0.01} {5 0.2} {6 -0.1}}]
-    lassign $points low high
-    list [lindex $low 0] [near [lindex $low 1] 0.015 1e-12] [lindex $high 0] [near [lindex $high 1] 0.15 1e-12]
-} -result {1e-7 1 1e-6 1}
-
-test staircase-missing "a level without its fall fails" -body {
-    measure::staircase_points [dict create events {3 {1e-7 1e-7}}] {{3 0.02}}
-} -returnCodes error -result {no output for bin 4}
-
-test rows-garbled "a short row fails" -body {
-    measure::read_rows [makeFile "1e-8 0.1\n1e-7" short.dat] 2
-} -returnCodes error -match glob -result {*expected 2 numbers*}
+test low-gain-sign "an output that falls at the top level fails" -body {
+    measure::low_gain {{2e-8 0.00125} {1e-6 -0.125}} 1e-8
+} -returnCodes error -result {the highest level gives no positive output}
 
 # Function error after one gain fit
 set smallCase [dict create template {10 01} bins 5 inputs {{0 8e-6 0 0 0} {0 0 0 0 0}}]
@@ -146,6 +163,32 @@ test whole-missing-bin "a bin missing from the pass fails" -body {
     set case [dict replace $smallCase valid_from 2]
     measure::function_error $case {{2 0.1} {4 0.0}}
 } -returnCodes error -result {no output for bin 3}
+
+test valid-known "VALID low before the first judged bin and high after" -body {
+    measure::check_valid [dict create valid_from 3] {{2 0.0 0.0} {3 0.1 1.2} {4 0.0 1.2}}
+} -result {}
+
+test valid-early "VALID high one bin early fails" -body {
+    measure::check_valid [dict create valid_from 3] {{2 0.0 1.2} {3 0.1 1.2}}
+} -returnCodes error -result {VALID high at the end of bin 2}
+
+test valid-late "VALID low in a judged bin fails" -body {
+    measure::check_valid [dict create valid_from 3] {{2 0.0 0.0} {3 0.1 1.2} {4 0.0 0.0}}
+} -returnCodes error -result {VALID low at the end of bin 4}
+
+test zero-known "the zero bins' outputs are picked by bin" -body {
+    set case [dict replace $smallCase zero_bins {4}]
+    measure::zero_outputs $case {{2 0.1} {3 -0.1} {4 0.002}}
+} -result 0.002
+
+test zero-not-zero "a bin with signal is no zero bin" -body {
+    set case [dict replace $smallCase zero_bins {3}]
+    measure::zero_outputs $case {{2 0.1} {3 -0.1} {4 0.002}}
+} -returnCodes error -result {bin 3 is not a zero bin of the case}
+
+test zero-missing "a case without zero bins fails" -body {
+    measure::zero_outputs $smallCase {{2 0.1} {3 -0.1} {4 0.002}}
+} -returnCodes error -result {case lacks 'zero_bins'}
 
 test case-expand "floor and events become one schedule a channel" -body {
     set case [measure::expand_case [dict create template {10 01} bins 4 floor 1e-8 events {2 {5e-7 6e-7}}]]

@@ -39,7 +39,7 @@ xcell8 col g8 casn wl8 bl1 blb1 vdd 0 template_cell
 rwl8 wld8 wl8 2k
 rbl1 bld1 bl1 2k
 rblb1 blbd1 blb1 2k
-ccol col 0 100f
+xwirecol col 0 column_wire
 
 * Conveyor, fat zero and a two-stage line
 xconveyor col a1 p3 p3b nbc pbc vdd 0 conveyor

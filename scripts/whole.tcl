@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Whole-macro bench
+
+set scripts [file dirname [file normalize [info script]]]
+source [file join $scripts measure.tcl]
+source [file join $scripts simulate.tcl]
+source [file join $scripts noise.tcl]
+
+namespace eval whole {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable deck benches/whole.sp
+    variable case tests/cases/whole.case
+    # Node extremes that the deck prints after the line clear
+    variable extremes {bucket_min_v bucket_max_v iin_max_v col_min_v col_max_v out_min_v out_max_v}
+}
+
+# Outputs of the judged bins, from rows of (bin, output, VALID)
+proc whole::judged {case rows} {
+    set first [dict get $case valid_from]
+    set result {}
+    foreach row $rows {
+        lassign $row bin output
+        if {int($bin) >= $first} {
+            lappend result [list $bin $output]
+        }
+    }
+    return $result
+}
+
+proc whole::main {} {
+    variable root
+    variable deck
+    variable case
+    variable extremes
+    simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR
+    set folder $::env(SIGNOFF_DIR)
+
+    # Run the macro through its warm-up, zero bins, event and its pass
+    set text [simulate::bench_deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set log [simulate::run $folder whole $text]
+    set printed [simulate::figures $log]
+    foreach name $extremes {
+        if {![dict exists $printed $name]} {
+            error "the transient printed no $name"
+        }
+    }
+
+    # Judge the outputs from the first valid bin on
+    set caseData [measure::expand_case [measure::read_case [file join $root $case]]]
+    set rows [measure::read_rows [file join $folder whole.dat] 3]
+    measure::check_valid $caseData $rows
+    set outputs [judged $caseData $rows]
+    set function [measure::function_error $caseData $outputs]
+    set zeros [measure::zero_outputs $caseData $outputs]
+    set pulses [measure::pulse_spread [measure::read_rows [file join $folder phi3.dat] 2]]
+
+    # Estimate the rms noise at OUT at this corner
+    set noiseFolder [file join $folder noise]
+    file mkdir $noiseFolder
+    set noise [noise::estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $noiseFolder]
+    set noiseVolts [expr {[dict get $noise noise_mv] * 1e-3}]
+    set range [measure::dynamic_range [expr {[dict get $function fs_mv] * 1e-3}] $zeros $noiseVolts]
+
+    measure::report [list \
+        error_pct [dict get $function error_pct] \
+        fs_mv [dict get $function fs_mv] \
+        dr_db [dict get $range dr_db] \
+        residual_mv [dict get $range residual_mv] \
+        noise_est_mv [dict get $range noise_mv] \
+        phi3_spread_ns [dict get $pulses spread_ns] \
+        phi3_min_ns [dict get $pulses min_ns] \
+        phi3_max_ns [dict get $pulses max_ns]]
+    foreach name $extremes {
+        measure::report [list $name [dict get $printed $name]]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {whole::main} message]} {
+        puts stderr "whole: $message"
+        exit 1
+    }
+}
