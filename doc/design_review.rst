@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading it against the specification and working
 concrete cases by hand from the PDK's model files. A second reading of the plan and specification added
-cases 15 to 18. Each finding below names the case that fails, how serious it is, what was changed, and
-the bench or run that now covers it. A finding that belongs to a part not yet built is covered by a row
+cases 15 to 18. A review of the first cut, which read the circuits and ran its benches again in copies,
+added cases 19 to 28. Each finding below names the case that fails, how serious it is, what was changed,
+and the bench or run that now covers it. A finding that belongs to a part not yet built is covered by a row
 on the pending list in ``signoff/pending``.
 
 .. list-table::
@@ -42,7 +43,7 @@ on the pending list in ``signoff/pending``.
      - serious
      - Offset-storing reset: the OTA is closed in unity feedback and C2's output plate is taken to the
        reference while RST is high.
-     - ``residual`` bench, 30-sample ``diff_offset`` run (``make mismatch``)
+     - ``whole`` bench (zero bins), 30-sample ``diff_offset`` run (``make mismatch``)
    * - 5
      - At the 1 kHz bin rate the output bucket's junction leakage droops packet t for 1 ms but packet
        t+1 for 1.25 us, which leaves about 1.75 mV at OUT.
@@ -61,8 +62,8 @@ on the pending list in ``signoff/pending``.
        flush the 185 pC of excess charge.
      - serious
      - A counted line clear fills the line to VR from the sink before the first bin, and VALID stays
-       low for 17 bins.
-     - ``whole`` and ``residual`` benches (bucket extremes printed)
+       low for 18 bins (see 28).
+     - ``whole`` bench (bucket extremes printed)
    * - 8
      - The kit's level shifter may not flip at VDDD 1.08 V against VDD 3.6 V.
      - serious
@@ -79,15 +80,14 @@ on the pending list in ``signoff/pending``.
      - About 1,750 PSP devices and 34 bins put all locked rows at 470 to 620 core-minutes against 240.
      - serious
      - A budget per bench, short lines for tap and cte, CLK kept in the digital domain, and 10 ns
-       print steps. The finding still holds: one whole-macro run takes over an hour of CPU, so
-       the macro benches, the staircase and the trim sweep run outside CI and their rows are pending.
+       print steps. See 21 for the run time of the macro benches.
      - run times printed by ``make test``
    * - 11
      - The kT/C noise of the line's 33 resets is 0.7 to 1 mV rms at OUT, which no transient shows.
      - serious
-     - The fixed residual terms are held to 0.3 mV, and the residual bench prints the reset noise as an
-       estimate beside the dynamic range.
-     - ``residual`` bench (``noise_est_27c_mv``)
+     - The fixed residual terms are held to 0.3 mV, and the whole bench adds the rms noise at OUT,
+       simulated at the corner, to the residual (see 22).
+     - ``whole`` bench (``noise_est_mv``)
    * - 12
      - The OTA's phase margin in the reset state (feedback factor 1) is 24 to 42 degrees when it is 55
        degrees while sampling.
@@ -103,14 +103,14 @@ on the pending list in ``signoff/pending``.
    * - 14
      - VALID rose before OUT had settled, and during the warm-up.
      - minor
-     - VALID is high for ticks 14 to 15 (and the held state) and low for the first 17 bins.
+     - VALID is high for ticks 14 to 15 (and the held state) and low for the first 18 bins.
      - sequencer timing in ``whole`` (VALID checked at every sampled bin)
    * - 15
      - After a 10 ms reset with the transfer gates on, every bucket creeps about 75 mV above its running
        level, and the first full packet reaches the output near bin 26 while VALID is already high.
      - serious
      - The sequencer holds the transfer gates off while RST_N is low, then runs a counted 20 us line
-       clear (80 ticks) after the release, then the 17 warm-up bins.
+       clear (80 ticks) after the release, then the 18 warm-up bins.
      - sequencer RTL; a 10 ms reset run is pending
    * - 16
      - Each reset dumps C2's charge from the previous output onto the weak REF divider, and REF is still
@@ -120,12 +120,12 @@ on the pending list in ``signoff/pending``.
        empties into the OTA. The plate goes to REF in tick 1 only, and REF supplies just C2 times the
        offset. A scratch run of the differencer with REF recovering in about 2 us, standing in for a
        production bin, gave -0.18 mV after a +1 V output (-2.7 mV with a separate divider in tick 0).
-     - ``whole`` and ``residual`` benches at the test bin; a 1 ms bin after a large output is pending
+     - ``whole`` bench at the test bin; a 1 ms bin after a large output is pending
    * - 17
      - Nonlinearity, dynamic range and charge-transfer efficiency are required extracted, but only single
        blocks are drawn, so a 12 fF conveyor output node or coupling between stages would pass unseen.
      - serious
-     - The assembled line with its conveyors is to be drawn and extracted, and the staircase, residual
+     - The assembled line with its conveyors is to be drawn and extracted, and the staircase, whole
        and cte benches run on it.
      - pending with the layout
    * - 18
@@ -136,3 +136,76 @@ on the pending list in ``signoff/pending``.
      - The staircase is to be repeated with the other fifteen columns at full scale, reporting the
        worse figure, and VSH and the fat zero rebudgeted for 5 pC at ss_cold.
      - pending
+   * - 19
+     - The clock was made inside the Icarus wrapper, so every sequencer edge reached the analog side
+       at the next time point. The phi3 window came out 248 or 258 ns at random, and the fat zero's
+       4 uA moved a packet by up to 40 fC (16 % of full scale), which was the tap bench's 12.4 %.
+     - serious
+     - The clock is a ``d_osc`` on the ngspice side that feeds the co-simulation, and the sequencer
+       runs as a Verilator library built by the Makefile (no clock of its own, no unused output, no
+       time reversal).
+     - ``phi3_spread_ns`` of the ``whole`` bench, its own row at 0.1 ns; ``tap`` over 30 samples
+   * - 20
+     - The macro decks and the trim script set looser tolerances after the sign-off's, and the later
+       line won. 100 pA over a bin is 0.4 pC against a 0.25 pC full-scale bin.
+     - serious
+     - No deck or script sets options. The sign-off's set (trapezoidal, reltol 1e-4, KLU) serves
+       every bench and was chosen by a convergence run of the tap and cte benches at a decade tighter
+       reltol and at half the step cap.
+     - ``make convergence``, recorded in ``doc/results/convergence.txt``
+   * - 21
+     - A whole-macro run took over an hour of CPU and stopped with ``timestep too small`` 6 ns after a
+       bin edge.
+     - serious
+     - The sequencer's outputs come 12 ns after the clock, longer than the 10 ns step cap, so the
+       co-simulation never cuts an accepted step short. The output bridges are d_to_real and
+       real_to_v pairs, because ngspice's dac_bridge stopped runs at the start of its ramps.
+       Trapezoidal integration and KLU roughly halve the time a bin. Every macro bench runs in CI.
+     - CPU times printed by ``make run-times`` in CI
+   * - 22
+     - dynamic_range was judged on a residual bench whose zero bins follow a line that never carried
+       signal, beside a noise formula at 27 C.
+     - serious
+     - The whole bench takes full scale from its gain fit and the residual from zero bins after the
+       warm-up pass and after its event's pass, and adds the rms noise at OUT from a ``.noise``
+       simulation of the output path and the line's transfer noise at the corner. The residual
+       bench is gone.
+     - ``whole`` bench (``dr_db``, ``residual_mv``, ``noise_est_mv``) at every corner
+   * - 23
+     - The input pin sits at the unit's VGS, so the bench's 100 MOhm source takes 3 to 7 nA of a
+       10 nA input.
+     - serious
+     - Not fixed yet. The staircase prints the gain of its 10 nA step against that of its 1 uA step
+       (``gain_low_pct``) at every corner.
+     - ``staircase`` bench; pending as ``input_floor``
+   * - 24
+     - The conveyor's margin was not taken at zero column current, and the column wire differed from
+       bench to bench (25 to 200 fF).
+     - minor
+     - The conveyor bench adds the bleed-only case, and one column-wire estimate
+       (``circuits/column_wire.sp``) serves the macro and every bench.
+     - ``conveyor`` bench
+   * - 25
+     - The fat-zero source's regulated cascode had no stability figure.
+     - minor
+     - A loop-margin bench for the fat-zero source, held to 45 degrees by a row of the project's
+       own configuration.
+     - ``fatzero`` bench, ``fatzero_phase_margin`` row
+   * - 26
+     - The power bench added 20 uW for the logic as a typed number.
+     - minor
+     - The logic's power is estimated from the synthesised sequencer and the kit's Liberty data at
+       every run, and printed under a name that says so.
+     - ``power`` bench
+   * - 27
+     - The tap figure is sample to sample, not tap to tap, because each sample includes the channel
+       mirrors and the output bucket that every tap shares.
+     - minor
+     - Kept as the stricter reading.
+     - ``tap`` bench
+   * - 28
+     - VALID marked bin 17, whose difference still carried the start-up (16 % of full scale off the
+       fitted line in the first finished run).
+     - serious
+     - VALID stays low for 18 bins, and the whole bench judges its outputs from bin 18.
+     - ``whole`` bench (VALID checked at the end of bins 17 to 39), sequencer testbench

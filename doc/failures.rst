@@ -66,16 +66,14 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        budget, and the boost adds about 0.48 VDD.
      - Not fixed yet. A transfer-gate high level 0.15 to 0.2 V below VGG restores the margin
        (3.09 V at the typical corner with VGG at 2.25 V).
-   * - Whole-macro benches take over an hour of CPU a run (open)
-     - Every output edge of the sequencer costs about 130 time points through the shifters,
-       drivers and plate loads, and each point evaluates about 1,830 PSP devices. The
-       co-simulation also holds the largest step at 10 ns. A four-stage bench at 324 devices
-       needs about 40 CPU-seconds a test bin.
-     - XSPICE's trtol cut is overridden (``set xtrtol=7``) and the macro benches run with looser
-       Newton tolerances, which halved the time. It is still too slow for CI, so ``whole``,
-       ``residual``, ``power``, ``staircase`` (over 45 minutes at the typical corner) and the trim
-       sweep run only when asked (``make sim``, ``make macro``, ``make staircase``, ``make trim``)
-       and their rows stay pending.
+   * - Whole-macro benches took over an hour of CPU a run
+     - Every output edge of the sequencer costs about a hundred time points through the shifters,
+       drivers and plate loads, and each point evaluates about 1,830 PSP devices. Under gear with
+       the sparse solver an iteration of the whole macro took 14 to 20 ms.
+     - The sign-off runs trapezoidal integration with the KLU solver, 0.8 times the iterations and
+       about half the time an iteration, chosen by the convergence record
+       (``doc/results/convergence.txt``). Every macro bench now runs in CI; its CPU time is printed
+       by ``make run-times``.
    * - ngspice crashed when a transient ended exactly on a bin boundary
      - The co-simulation's last event fell on the stop time.
      - Transients stop between bin boundaries.
@@ -83,3 +81,74 @@ Each failure met while the circuits were brought up, with its cause and the fix.
      - After four bins the two-stage line had not settled, and the first response was 12 % high,
        so the search kept the wrong bit.
      - The search starts in bin 6.
+   * - The differencer's zero-input output read about 0.05 mV high
+     - The bench set a 1 TOhm shunt on every node so that the drivers' latches would let the
+       operating point solve for every mismatch draw. The shunt itself moved the output by about
+       +0.05 mV at the typical corner, and sample 27 still failed.
+     - The bench ramps its supplies from zero and starts with ``uic``, so no operating point is
+       needed. For the first 3 us a start-up source multiplies the REF divider's own net current
+       a hundredfold, because its 22 us time constant would otherwise leave REF drifting by mV a
+       bin at the measured bins. All 30 mismatch samples now run, with a mean of 0.047 mV and a
+       sigma of 0.066 mV.
+   * - ``Timestep too small`` on PHI1D at 0.15 us in the power bench
+     - Under trapezoidal integration with KLU, a step cap of 50 or 100 ns stops at the sequencer's
+       first output event. A 10 ns cap passes, and so does the 100 ns cap under gear or without
+       KLU.
+     - The power bench runs with a 10 ns cap, which the sequencer's 12 ns output delay asks for
+       anyway. Bin 0 gave the same energy within 0.2 % and the same held power within 0.05 % as
+       under gear with the 100 ns cap.
+   * - The phi3 window came out 248 or 258 ns at random from bin to bin
+     - The 4 MHz clock was made inside the Icarus wrapper, so ngspice learned of each edge only at
+       its next time point, up to a whole 10 ns step late. The fat zero's 4 uA integrates through
+       the same window, so a packet moved by up to 40 fC, and the tap bench's spread read 12.4 %.
+     - The clock is an XSPICE ``d_osc`` on the ngspice side that feeds the co-simulation as an
+       input, and the sequencer runs as a Verilator library built by the Makefile, which keeps no
+       time of its own and printed no time reversal. The whole bench prints the widest minus the
+       narrowest phi3 pulse (``phi3_spread_ns``). The tap spread fell to 1.8 %.
+   * - The benches' own tolerances overrode the sign-off's
+     - Each macro deck and the trim script set ``reltol=1e-3 abstol=1e-10 chgtol=1e-13`` after the
+       sign-off's options, and the later line wins. 100 pA over a 4 us bin is 0.4 pC against a
+       0.25 pC full-scale bin, and a 50 ns step cap then moved the tap gain by 13 %.
+     - No deck or script sets options. The sign-off's set serves every bench, and the convergence
+       record shows the tap gain within 0.08 mV at a decade tighter reltol and at half the step
+       cap.
+   * - The co-simulation cut accepted steps short (``XSPICE time is behind vtime``)
+     - d_cosim runs the sequencer only after ngspice accepts a step. When that step had passed a
+       clock edge that changes an output by more than the co-simulation's 1 ns output delay, it
+       set a breakpoint behind the accepted time and forced ngspice back.
+     - The co-simulation's output delay is 12 ns, longer than the 10 ns step cap of every bench
+       that runs the sequencer, so no accepted step passes an output edge by more than the delay.
+       The separate 5 ns digital buffers are gone.
+   * - ``Timestep too small`` at the start of a sequencer output ramp
+     - With ngspice's dac_bridge and 1 ns ramps the tap run stopped at reltol 1e-5 where the
+       first transfer-gate ramp starts, and with 10 ns ramps the staircase stopped at 152 us at
+       reltol 1e-4. A d_to_real and real_to_v pair passed the tap's failing point.
+     - Every sequencer output reaches its 2 kOhm through a d_to_real and real_to_v pair. Because
+       real_to_v sets no breakpoint, a triangle wave puts a time point 12 ns after every clock
+       edge, where each output ramp starts. Without it the tap gain moved by 1 % against a decade
+       tighter reltol. With it the tap gain moved by 0.08 mV.
+   * - ngspice refused the output-noise analysis
+     - ngspice has no noise analysis under the KLU solver, which the sign-off's options select.
+     - The noise deck of the whole bench drops ``klu`` from its copy of the header and keeps every
+       other option. A small-signal noise result does not depend on the linear solver.
+   * - VALID marked bin 17, whose difference still carried the start-up
+     - The first packets that start with the fat zero reach the output in bins 15 and 16, and the
+       charge that those first transfers leave behind moves bin 17 by about 16 % of full scale.
+     - VALID stays low for 18 bins, so both packets of the first valid difference are steady.
+   * - ``Timestep too small`` on NBC at 29 us in the cte bench at fs_hot
+     - The bench made NBC and PBC from ideal 1 uA sources into bare reference diodes. In the first
+       iterate after a phi3 edge the kit's PSP model of the pMOS devices on PBC returned NaN, and
+       the step was cut to nothing. With the bias block in the bench the stop moved to IBC at 77 us,
+       again behind an ideal source into a reference diode, and a phi3 edge moved by 0.5 ns moved
+       the stop to another bin.
+     - The bench takes NBC and PBC from the bias block and feeds IBC and IBO from sources that run
+       out of compliance near VDD, as a real reference does. All five corners run to the end, and so
+       do three runs at sf_cold with the phi3 edge moved by up to 1.3 ns. The phase lines also carry
+       the plates, gates and switches of the twelve stages left out, so their edges match the line's.
+   * - The conveyor's phase margin was read on a light column and never at zero column current
+     - Each bench carried its own column load (25 fF in the array, 100 fF in the short line and the
+       staircase, 150 fF in the conveyor bench, 200 fF in memory and cte), and the conveyor bench
+       stepped only 10 nA and 1 uA. With the bleed alone the cascode's pole at COL sits lowest.
+     - One ``column_wire`` cell of 0.26 pF, the longest run of 1.3 mm at 0.2 fF/um, serves the array
+       and every bench that builds a column, and the conveyor bench adds the zero-current case. The
+       worst margin is 49.6 degrees, at ff_hot with no column current.

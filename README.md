@@ -62,8 +62,9 @@ conveyor under 20 s. The plan's budget was 3 minutes for memory and 1 minute for
 
 ## Set-up and use
 
-The machine needs ngspice 45 with its XSPICE d_cosim and Icarus (`ivlng`) support, Icarus
-Verilog, Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the
+The machine needs ngspice 45 with XSPICE and its `verilator_shim.cpp` (found under
+`/usr/local/share/ngspice/scripts/src`, or set `NGSPICE_SHIM`), Verilator 5 and g++, Icarus
+Verilog, Tcl 8.6 with tcltest, yosys, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the
 `signoff` command. `signoff` is the project's sign-off tool and must be installed: it runs every
 bench at every corner and holds each figure to the specification. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on
@@ -75,14 +76,24 @@ Run the whole macro at the typical corner:
 make sim
 ```
 
-Pass the tests (the measurement and sequencer tests, then the whole sign-off):
+Pass the tests (the measurement and sequencer tests, then the whole sign-off, then the run times):
 
 ```
 make test
 ```
 
-`make mismatch` records the differencer's zero-input output over 30 mismatch samples in
-`doc/results/diff_offset.txt`.
+| target | what it does |
+|---|---|
+| `make rtl` | builds the sequencer as a Verilator library for ngspice's d_cosim (`build/rtl/sequencer.so`) |
+| `make staircase`, `make power` | one macro bench at the typical corner |
+| `make trim` | the trim sweep at the typical corner (kept out of `make test`, see below) |
+| `make convergence` | the convergence record of the sign-off's simulator options, in `doc/results/convergence.txt` |
+| `make mismatch` | the differencer's zero-input output over 30 mismatch samples, in `doc/results/diff_offset.txt` |
+| `make run-times` | wall and CPU seconds of every run of the last sign-off |
+
+The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench, and no
+deck sets its own. The one exception is the output-noise deck of the whole bench, which drops
+`klu` from its copy of the options because ngspice has no noise analysis under KLU.
 
 ## Pins
 
@@ -117,48 +128,57 @@ holds tick 15's state after the 16th tick.
 | phi1 (A plates) | 3 to 6; transfer gates T1 from 3.5 to 6.5 |
 | phi3 | 5 |
 | phi2 (B plates) | 8 to 10; transfer gates T2 from 8.5 to 10.5 |
-| VALID | 14 to 15 (to 3999), low for the first 17 bins |
+| VALID | 14 to 15 (to 3999), low for the first 18 bins |
 
 While RST_N is low every output of the sequencer is low, so the transfer gates are off and the
 buckets cannot creep. After RST_N rises the sequencer runs an 80-tick (20 us) line clear with both
 sets of transfer gates at VGG and the plates low, so the line fills to its empty level from the
-sink. Bins follow, and VALID stays low for the first 17. Sample OUT at the end of a bin, just before
+sink. Bins follow, and VALID stays low for the first 18, so both packets of the first valid
+difference have made the whole pass with the fat zero. Sample OUT at the end of a bin, just before
 the next RST.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` that the sign-off runs at the five corners of
-`signoff/correlator.limits.toml` (tt, ss_cold, ff_hot, sf_cold, fs_hot). The macro benches
-(`whole`, `residual`, `power`) instantiate the whole transistor netlist with the sequencer RTL in
-ngspice's digital domain (XSPICE `d_cosim` running Icarus), ramp the supplies from zero, hold RST_N
-low for 2 us, and then run the 80-tick line clear and 17 warm-up bins before anything is measured.
-Channel inputs come from current sources with 0.2 pF and 100 MOhm to ground, and OUT drives 2 pF.
+Every bench is a plain ngspice deck in `benches/`, or a Tcl command that composes its decks from
+the sign-off's model header and cell netlist, and the sign-off runs each at the five corners of
+`signoff/correlator.limits.toml` (tt, ss_cold, ff_hot, sf_cold, fs_hot) unless its rows name fewer.
+The macro benches (`whole`, `power`) instantiate the whole transistor netlist, ramp the supplies from
+zero, hold RST_N low for 2 us, and then run the 80-tick line clear. Channel inputs come from current
+sources with 0.2 pF and 100 MOhm to ground, the bias pins from 1 uA references that run out of
+compliance near the supply, and OUT drives 2 pF.
 
-One run of a macro bench takes over an hour of CPU, and the staircase over 45 minutes, which the
-CI time cannot hold. The `whole`, `residual`, `power` and `staircase` decks and the trim sweep
-therefore run only when the parameter `run_long` is 1 (`make sim`, `make macro`, `make staircase`
-and `make trim` pass `--at run_long=1`). In `make test` they print no figure and their rows stay
-on the pending list.
+The sequencer RTL runs inside ngspice as an XSPICE `d_cosim` instance, built by `make rtl` from
+`rtl/sequencer.sv` with Verilator. The 4 MHz clock is an XSPICE `d_osc` on the ngspice side, so
+every clock edge is an event that the analog solver knows in advance. The sequencer's outputs follow
+the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro's VDDD pins through
+1 ns ramps and 2 kOhm, as a small logic cell would drive them.
 
 | bench | circuit | figure |
 |---|---|---|
-| whole | the macro with the template of `tests/cases/whole.case` and a three-bin event | `error_pct`, the largest output error over the event's whole pass after one gain fit, in % of full scale |
-| residual | the macro with every bit set, three zero-input bins, then one full-scale bin | `dr_db`, full scale over the largest zero-input output; `noise_est_27c_mv` beside it |
-| power | the macro with every bit set at full scale | `avg_uw` at the 1 kHz bin rate, from one test bin and the held state, with a 20 uW allowance for the sequencer logic; `testbin_uw` beside it |
-| staircase | channels, column 16, the line and the differencer | `nonlin_pct`, 8 levels from 10 nA to 1 uA |
+| whole | `scripts/whole.tcl`: the macro with the template of `tests/cases/whole.case`, zero bins after the warm-up, a three-bin event, its pass, and zero bins after it; then a `.noise` deck of the output path | `error_pct`, the largest output error from bin 18 on after one gain fit, in % of full scale; `dr_db`, full scale over the largest zero-bin output plus the rms noise (`residual_mv`, `noise_est_mv`); `phi3_spread_ns`; bucket, IIN, COL and OUT extremes |
+| power | the macro with every bit set at full scale, the line clear and bin 0 | `avg_uw` at the 1 kHz bin rate from bin 0 and its held ticks, with the sequencer logic's estimate (`logic_est_uw`); `testbin_uw` beside it |
+| staircase | channels, column 16, the line and the differencer | `nonlin_pct`, 8 levels from 10 nA to 1 uA on a 10 nA floor; `gain_low_pct`, the gain of the smallest step against that of the largest |
 | cte | four stages with their conveyors, the fat zero and the output bucket | `cte_pct`, the lower of a 0.25 pC increment and a 5 pC packet |
 | tap | channels, one column, its conveyor and two stages, 30 mismatch samples | `gain`, the output-bucket step for one full-scale bin |
 | trim | `scripts/trim.tcl`: tap path with the differencer; a successive-approximation search at 27 C and 3.3 V in one transient, then a check at the corner's supply and temperature | `gain_err_pct` |
 | ota | the OTA with the differencer's capacitors | `pm_deg`, worst of sample, hold and reset at trim codes 0 and 31 |
-| conveyor | a conveyor with a column of 8 cells and its wire | `pm_deg`, worse of 10 nA and 1 uA |
+| conveyor | a conveyor with a column of 8 cells and its wire | `pm_deg`, worst of 0 (bleed alone), 10 nA and 1 uA |
+| fatzero | the fat-zero source | `pm_deg`, worse of rest and take |
 | memory | the array, mirrors and conveyors | `bit_errors` of a pattern and its complement |
 | shifter | the level shifters with their drivers, 0 and 70 C, both supply extremes | swing and delay (design check, no row) |
 | diff_offset | the differencer at zero input | `zero_out_mv` |
 
-The measurements that the project writes (function error, nonlinearity, dynamic range, charge
-transfer, power) are in `scripts/measure.tcl`. Each bench deck writes its raw levels to a small data
-file, and the measurement runs after it as the bench's post script. Their tests are in
-`tests/measure.test`.
+One column-wire estimate (`circuits/column_wire.sp`, 260 fF for the longest run from the array to
+its conveyor) loads every column of the macro and of every bench.
+
+The trim sweep (20 points of about 15 CPU-minutes each) runs only when the parameter `run_long` is
+1 (`make trim` passes `--at run_long=1`), and `trimmed_gain` stays pending until the search is
+remade at about 3 CPU-minutes a point.
+
+The measurements that the project writes (function error, dynamic range, pulse spread,
+nonlinearity, charge transfer, power, the logic estimate, the output noise) are in `scripts/`.
+Each bench writes its raw levels to a small data file, and the measurement runs after it. Their
+tests are in `tests/`.
 
 ## Layout of the project
 
@@ -167,7 +187,7 @@ file, and the measurement runs after it as the bench's post script. Their tests 
 | circuits/ | one subcircuit a file; leaf cells are listed in `signoff/correlator.toml`, the array, line, differencer, driver and top levels are included by the benches |
 | benches/ | ngspice testbenches, their shared includes and the generated stimulus |
 | rtl/ | the sequencer |
-| scripts/ | measurements, the stimulus generator, the trim procedure |
+| scripts/ | measurements, the whole-macro and trim commands, the output-noise estimate, the stimulus generator, the convergence record |
 | tests/ | tcltest and Icarus tests, and the cases that the benches run (tests/cases/) |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review, design failures, recorded results |
+| doc/ | design review, design failures, recorded results (`doc/results/`) |
