@@ -3,9 +3,9 @@ template memory write and read
 
 * make the supplies and bias lines
 vsupply vdd 0 {vdd}
-ibc pbc 0 1u
+bibc pbc 0 i=1u*tanh(v(pbc)/0.2)
 xpref pbc pbc vdd vdd sg13_hv_pmos w=4u l=2u
-ibn vdd nbc 1u
+bibn vdd nbc i=1u*tanh((v(vdd)-v(nbc))/0.2)
 xnref nbc nbc 0 0 sg13_hv_nmos w=2u l=2u
 xcascbias vdd 0 nbc pbc casn casc_bias
 

@@ -3,9 +3,9 @@ OTA loop gain with the differencer network
 
 * supply and bias references, 1 uA each
 vsupply vdd 0 {vdd}
-inbo vdd nbo 1u
+binbo vdd nbo i=1u*tanh((v(vdd)-v(nbo))/0.2)
 xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
-ipbo pbo 0 1u
+bipbo pbo 0 i=1u*tanh(v(pbo)/0.2)
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
 
 * REF divider with its decoupling

@@ -92,8 +92,7 @@ make test
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
 
 The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench, and no
-deck sets its own. The one exception is the output-noise deck of the whole bench, which drops
-`klu` from its copy of the options because ngspice has no noise analysis under KLU.
+deck sets its own.
 
 ## Pins
 
