@@ -149,9 +149,9 @@ on the pending list in ``signoff/pending``.
      - The macro decks and the trim script set looser tolerances after the sign-off's, and the later
        line won. 100 pA over a bin is 0.4 pC against a 0.25 pC full-scale bin.
      - serious
-     - No deck or script sets options. The sign-off's set (trapezoidal, reltol 1e-4, KLU) serves
-       every bench and was chosen by a convergence run of the tap and cte benches at a decade tighter
-       reltol and at half the step cap.
+     - No deck or script sets options. The sign-off's set (gear, reltol 1e-4, sparse solver) serves
+       every bench, and a convergence run of the tap and cte benches at a decade tighter reltol and
+       at half the step cap records how far their figures move.
      - ``make convergence``, recorded in ``doc/results/convergence.txt``
    * - 21
      - A whole-macro run took over an hour of CPU and stopped with ``timestep too small`` 6 ns after a
@@ -159,8 +159,9 @@ on the pending list in ``signoff/pending``.
      - serious
      - The sequencer's outputs come 12 ns after the clock, longer than the 10 ns step cap, so the
        co-simulation never cuts an accepted step short. The output bridges are d_to_real and
-       real_to_v pairs, because ngspice's dac_bridge stopped runs at the start of its ramps.
-       Trapezoidal integration and KLU roughly halve the time a bin. Every macro bench runs in CI.
+       real_to_v pairs, because ngspice's dac_bridge stopped runs at the start of its ramps. The
+       bias pins are fed by sources with a real reference's compliance. Every macro bench runs in
+       CI. The run time and the remaining stops are open (see the pending list).
      - CPU times printed by ``make run-times`` in CI
    * - 22
      - dynamic_range was judged on a residual bench whose zero bins follow a line that never carried

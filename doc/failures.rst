@@ -66,14 +66,12 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        budget, and the boost adds about 0.48 VDD.
      - Not fixed yet. A transfer-gate high level 0.15 to 0.2 V below VGG restores the margin
        (3.09 V at the typical corner with VGG at 2.25 V).
-   * - Whole-macro benches took over an hour of CPU a run
+   * - Whole-macro benches take over half an hour of CPU a run (open)
      - Every output edge of the sequencer costs about a hundred time points through the shifters,
        drivers and plate loads, and each point evaluates about 1,830 PSP devices. Under gear with
-       the sparse solver an iteration of the whole macro took 14 to 20 ms.
-     - The sign-off runs trapezoidal integration with the KLU solver, 0.8 times the iterations and
-       about half the time an iteration, chosen by the convergence record
-       (``doc/results/convergence.txt``). Every macro bench now runs in CI; its CPU time is printed
-       by ``make run-times``.
+       the sparse solver an iteration of the whole macro took 14 to 20 ms, under KLU about 8 ms.
+     - Every macro bench now runs in CI, and ``make run-times`` prints its CPU time. The KLU
+       solver is not used, see the row on KLU below.
    * - ngspice crashed when a transient ended exactly on a bin boundary
      - The co-simulation's last event fell on the stop time.
      - Transients stop between bin boundaries.
@@ -109,9 +107,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
      - Each macro deck and the trim script set ``reltol=1e-3 abstol=1e-10 chgtol=1e-13`` after the
        sign-off's options, and the later line wins. 100 pA over a 4 us bin is 0.4 pC against a
        0.25 pC full-scale bin, and a 50 ns step cap then moved the tap gain by 13 %.
-     - No deck or script sets options. The sign-off's set serves every bench, and the convergence
-       record shows the tap gain within 0.08 mV at a decade tighter reltol and at half the step
-       cap.
+     - No deck or script sets options, and the sign-off's set serves every bench. Its convergence
+       record is in ``doc/results/convergence.txt``.
    * - The co-simulation cut accepted steps short (``XSPICE time is behind vtime``)
      - d_cosim runs the sequencer only after ngspice accepts a step. When that step had passed a
        clock edge that changes an output by more than the co-simulation's 1 ns output delay, it
@@ -127,14 +124,19 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        real_to_v sets no breakpoint, a triangle wave puts a time point 12 ns after every clock
        edge, where each output ramp starts. Without it the tap gain moved by 1 % against a decade
        tighter reltol. With it the tap gain moved by 0.08 mV.
-   * - ngspice refused the output-noise analysis
-     - ngspice has no noise analysis under the KLU solver, which the sign-off's options select.
-     - The noise deck of the whole bench drops ``klu`` from its copy of the header and keeps every
-       other option. A small-signal noise result does not depend on the linear solver.
+   * - The KLU solver failed runs that the sparse solver passes
+     - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
+       its operating point failed at sf_cold, six of thirty tap samples and three staircase corners
+       stopped with ``timestep too small``, and ngspice has no noise analysis under KLU. In one
+       staircase case at tt the same deck passed the failing point under either gear or the sparse
+       solver.
+     - The sign-off runs gear with the sparse solver. The output-noise deck still drops ``klu``
+       from its copy of the header if the options ever carry it.
    * - VALID marked bin 17, whose difference still carried the start-up
-     - The first packets that start with the fat zero reach the output in bins 15 and 16, and the
-       charge that those first transfers leave behind moves bin 17 by about 16 % of full scale.
-     - VALID stays low for 18 bins, so both packets of the first valid difference are steady.
+     - The first whole packets reach the output in bins 15 and 16, and in the first finished
+       whole run bin 17 sat 16 % of full scale off the fitted line while every later bin was within
+       0.75 %.
+     - VALID stays low for 18 bins, and the whole bench judges its outputs from bin 18.
    * - ``Timestep too small`` on NBC at 29 us in the cte bench at fs_hot
      - The bench made NBC and PBC from ideal 1 uA sources into bare reference diodes. In the first
        iterate after a phi3 edge the kit's PSP model of the pMOS devices on PBC returned NaN, and
@@ -142,7 +144,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        again behind an ideal source into a reference diode, and a phi3 edge moved by 0.5 ns moved
        the stop to another bin.
      - The bench takes NBC and PBC from the bias block and feeds IBC and IBO from sources that run
-       out of compliance near VDD, as a real reference does. All five corners run to the end, and so
+       out of compliance near VDD, as a real reference does. The macro benches, the OTA bench and the
+       memory bench feed their bias pins the same way. All five corners run to the end, and so
        do three runs at sf_cold with the phi3 edge moved by up to 1.3 ns. The phase lines also carry
        the plates, gates and switches of the twelve stages left out, so their edges match the line's.
    * - The conveyor's phase margin was read on a light column and never at zero column current

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Convergence record of a bench
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] simulate.tcl]
 
 namespace eval convergence {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -89,17 +89,6 @@ proc convergence::variant {text name} {
     }
 }
 
-# Figures printed as "name = number" in a log
-proc convergence::figures {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
 # Run one variant in its own folder and return its figures
 proc convergence::run_variant {bench source post name} {
     variable root
@@ -125,9 +114,9 @@ proc convergence::run_variant {bench source post name} {
     if {$status || [regexp -line {^\s*(Error|ERROR)\b|Timestep too small|simulation aborted} $log]} {
         error "$bench ($name) failed, see [file join $folder run.log]"
     }
-    set found [figures $log]
+    set found [simulate::figures $log]
     if {$post ne ""} {
-        set found [dict merge $found [figures [exec env SIGNOFF_DIR=$folder sh -c "cd '$root' && $post"]]]
+        set found [dict merge $found [simulate::figures [exec env SIGNOFF_DIR=$folder sh -c "cd '$root' && $post"]]]
     }
     return $found
 }

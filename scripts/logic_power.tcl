@@ -1,6 +1,10 @@
 #!/usr/bin/env tclsh
 # Sequencer logic power estimate
 
+if {[info commands measure::slurp] eq ""} {
+    source [file join [file dirname [info script]] measure.tcl]
+}
+
 namespace eval logic_power {
     variable tick 250e-9
     variable productionTicks 4000
@@ -12,17 +16,6 @@ namespace eval logic_power {
     # Each sequencer output drives a level shifter's input, about 3 um2 of thick gate oxide
     variable portLoad 15e-15
     variable root [file normalize [file join [file dirname [info script]] ..]]
-}
-
-# Whole text of a file
-proc logic_power::slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Typical-corner Liberty file of the kit's core cells
@@ -620,8 +613,8 @@ proc logic_power::estimate {folder {liberty {}}} {
             "flatten" \
             "write_verilog -noattr simulation.v"] "; "]
         run $folder yosys -q -p $script
-        set counts [read_cell_counts [slurp cells.txt]]
-        set netlist [read_netlist [slurp netlist.v]]
+        set counts [read_cell_counts [measure::slurp cells.txt]]
+        set netlist [read_netlist [measure::slurp netlist.v]]
         if {[llength [dict get $netlist instances]] != [tcl::mathop::+ {*}[dict values $counts]]} {
             error "the netlist and the yosys report disagree on the cell count"
         }
@@ -633,9 +626,9 @@ proc logic_power::estimate {folder {liberty {}}} {
 
         # Price the switching and leakage with the typical Liberty data
         puts "logic: reading [file tail $liberty]"
-        set library [read_liberty [slurp $liberty] [dict keys $counts]]
+        set library [read_liberty [measure::slurp $liberty] [dict keys $counts]]
         set names [dict keys [net_loads $library $netlist]]
-        set toggles [read_toggles [slurp activity.vcd] $names $windows]
+        set toggles [read_toggles [measure::slurp activity.vcd] $names $windows]
         set result [power $library $netlist $toggles $windows]
     } finally {
         cd $here

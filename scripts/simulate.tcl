@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # ngspice runs of command benches
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval simulate {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Lines that make a run's results worthless
@@ -15,25 +17,15 @@ proc simulate::require {args} {
     }
 }
 
-proc simulate::slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Deck of a bench file behind the corner's header and the cell netlist
 proc simulate::bench_deck {path header netlist} {
     variable root
-    set lines [split [slurp [file join $root $path]] \n]
+    set lines [split [measure::slurp [file join $root $path]] \n]
     set title [lindex $lines 0]
     if {$title eq "" || [string index $title 0] eq "."} {
         error "$path has no title line"
     }
-    return [join [list $title [slurp $header] ".include $netlist" {*}[lrange $lines 1 end]] \n]
+    return [join [list $title [measure::slurp $header] ".include $netlist" {*}[lrange $lines 1 end]] \n]
 }
 
 # Run one deck in a folder and return its log

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Production gain trim
 
+source [file join [file dirname [info script]] simulate.tcl]
+
 namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Nominal gain 0.5 V/pC on the difference of the two test currents, 0.9 uA for 250 ns
@@ -112,44 +114,6 @@ proc trim::check_control {} {
     return $text
 }
 
-proc trim::spiceinit {folder} {
-    variable root
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset xtrtol=7"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        puts $handle "osdi [file join $osdi $model.osdi]"
-    }
-    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $handle
-}
-
-proc trim::run {folder name text} {
-    variable root
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    puts "trim: running $name"
-    set status [catch {exec env ROOT=$root sh -c "cd '$folder' && ngspice -b '$deck'" 2>@1} log]
-    set handle [open [file join $folder $name.log] w]
-    puts $handle $log
-    close $handle
-    if {$status} {
-        error "$name simulation failed, see [file join $folder $name.log]"
-    }
-    return $log
-}
-
-proc trim::figure {log name} {
-    foreach line [split $log \n] {
-        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value] && [string is double -strict $value]} {
-            return $value
-        }
-    }
-    error "no '$name' in the simulation log"
-}
-
 proc trim::main {} {
     variable target
 
@@ -158,18 +122,14 @@ proc trim::main {} {
         puts "trim: skipped, run with --at run_long=1 (make trim)"
         return
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD \
+        SPICE_USERINIT_DIR
     set folder $::env(SIGNOFF_DIR)
-    spiceinit $folder
 
     # Search at 27 C and 3.3 V with the corner's process
     set searchText "* trim search\n[header $::env(SIGNOFF_HEADER) 27 3.3 1.2]\n.include $::env(SIGNOFF_NETLIST)\n"
     append searchText [circuit 16] \n [search_control 3.3]
-    set code [figure [run $folder search $searchText] trim_code]
+    set code [simulate::figure [simulate::run $folder search $searchText] trim_code]
     if {$code < 0 || $code > 31 || $code != int($code)} {
         error "search ended on code $code"
     }
@@ -178,7 +138,7 @@ proc trim::main {} {
     # Check at the corner's supply and temperature
     set checkText "* trim check\n[header $::env(SIGNOFF_HEADER) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD)]\n"
     append checkText ".include $::env(SIGNOFF_NETLIST)\n" [circuit $code] \n [check_control]
-    set response [figure [run $folder check $checkText] check_response]
+    set response [simulate::figure [simulate::run $folder check $checkText] check_response]
     puts "trim_code = $code"
     puts [format "gain_err_pct = %.4g" [expr {100.0 * ($response / $target - 1.0)}]]
 }

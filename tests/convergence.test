@@ -65,7 +65,7 @@ test judge-missing "a variant that printed no figure fails" -body {
 } -returnCodes error -result {tighter run printed no gain}
 
 test figures-garbled "a garbled value is not a figure" -body {
-    convergence::figures "gain = 0.06\nspread = oops\n"
+    simulate::figures "gain = 0.06\nspread = oops\n"
 } -result {gain 0.06}
 
 cleanupTests
