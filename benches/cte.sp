@@ -17,19 +17,16 @@ Vdd VDD 0 {vdd}
 
 .include circuits/phase_drivers.sp
 
-* bias pins and the bias block
-* Each pin source runs out of compliance near its supply, as a real reference does. An
-* ideal source left the reference diode's node unbounded in a Newton iterate at a phi3
-* edge, and the kit's PSP model returned NaN there.
-Bibc VDD IBC i=1u*tanh((v(VDD)-v(IBC))/0.2)
-Bibo VDD IBO i=1u*tanh((v(VDD)-v(IBO))/0.2)
-Cibc IBC 0 0.2p
-Cibo IBO 0 0.2p
-Xbias VDD 0 VGG IBC IBO NBC PBC NBO PBO REF bias
+* bias lines from 1 uA references
+Ibc VDD NBC 1u
+XMnbc NBC NBC 0 0 sg13_hv_nmos w=2u l=2u
+Ipc PBC 0 1u
+XMpbc PBC PBC VDD VDD sg13_hv_pmos w=4u l=2u
 
-* VGG pin, decoupled in the bias block
+* VGG pin and its on-chip decoupling
 Vvgg VGGPIN 0 2.4
 Rvgg VGGPIN VGG 10k
+XCvgg VGG 0 cap_cmim w=115u l=115u
 
 * shield gate bias
 Xshield VDD 0 VGG NBC PBC VSH shield_bias
@@ -78,10 +75,10 @@ Rsrc1 COL1 0 100Meg
 Rsrc2 COL2 0 100Meg
 Rsrc3 COL3 0 100Meg
 Rsrc4 COL4 0 100Meg
-Xwirecol1 COL1 0 column_wire
-Xwirecol2 COL2 0 column_wire
-Xwirecol3 COL3 0 column_wire
-Xwirecol4 COL4 0 column_wire
+XCcol1 COL1 0 cparasitic c=0.2p
+XCcol2 COL2 0 cparasitic c=0.2p
+XCcol3 COL3 0 cparasitic c=0.2p
+XCcol4 COL4 0 cparasitic c=0.2p
 
 * conveyors and the fat zero
 Xconveyor1 COL1 A1 P3 P3B NBC PBC VDD 0 conveyor
@@ -100,14 +97,6 @@ Xstage2 B2 A2 B3 P1 P2 T1 T2 VSH 0 bbd_stage
 Xstage3 B3 A3 B4 P1 P2 T1 T2 VSH 0 bbd_stage
 Xstage4 B4 A4 OB P1 P2 T1 T2 VSH 0 bbd_stage
 Xout OB P2 T1 VSH VDD 0 bbd_out
-
-* load the phase lines with the twelve stages and conveyors left out
-* The drivers are sized for the whole line, and these loads give them the line's edges.
-XplatesA P1 0 cap_cmim w=89.4u l=89.4u               $ 12 pF, 1 pF a stage from a plate in series with its bucket
-XplatesB P2 0 cap_cmim w=89.4u l=89.4u               $ as on P1
-XgatesT1 T1 0 cparasitic c=0.25p                     $ about 21 fF of transfer gate a stage
-XgatesT2 T2 0 cparasitic c=0.25p
-XsteerP3 P3 0 cparasitic c=60f                       $ twelve steering inverters of about 5 fF
 
 .ic v(A1)=0.5 v(B2)=0.5 v(A2)=0.5 v(B3)=0.5 v(A3)=0.5 v(B4)=0.5 v(A4)=0.5 v(OB)=0.5
 .save v(A1) v(B2) v(A2) v(B3) v(A3) v(B4) v(A4) v(OB)

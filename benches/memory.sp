@@ -3,9 +3,9 @@ template memory write and read
 
 * make the supplies and bias lines
 vsupply vdd 0 {vdd}
-bibc pbc 0 i=1u*tanh(v(pbc)/0.2)
+ibc pbc 0 1u
 xpref pbc pbc vdd vdd sg13_hv_pmos w=4u l=2u
-bibn vdd nbc i=1u*tanh((v(vdd)-v(nbc))/0.2)
+ibn vdd nbc 1u
 xnref nbc nbc 0 0 sg13_hv_nmos w=2u l=2u
 xcascbias vdd 0 nbc pbc casn casc_bias
 
@@ -134,38 +134,55 @@ rblb16 blbdrive16 blb16 2k
 xarray g1 g2 g3 g4 g5 g6 g7 g8 casn col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 blb16 vdd 0 template_array
 
 * hold the columns with their conveyors
+* Each column also carries an estimated 1 mm route to its conveyor.
 vp3 p3 0 {vdd}
 vp3b p3b 0 0
+xroute1 col1 0 cparasitic c=200f
 xconveyor1 col1 bkt1 p3 p3b nbc pbc vdd 0 conveyor
 vcol1 bkt1 0 2.0
+xroute2 col2 0 cparasitic c=200f
 xconveyor2 col2 bkt2 p3 p3b nbc pbc vdd 0 conveyor
 vcol2 bkt2 0 2.0
+xroute3 col3 0 cparasitic c=200f
 xconveyor3 col3 bkt3 p3 p3b nbc pbc vdd 0 conveyor
 vcol3 bkt3 0 2.0
+xroute4 col4 0 cparasitic c=200f
 xconveyor4 col4 bkt4 p3 p3b nbc pbc vdd 0 conveyor
 vcol4 bkt4 0 2.0
+xroute5 col5 0 cparasitic c=200f
 xconveyor5 col5 bkt5 p3 p3b nbc pbc vdd 0 conveyor
 vcol5 bkt5 0 2.0
+xroute6 col6 0 cparasitic c=200f
 xconveyor6 col6 bkt6 p3 p3b nbc pbc vdd 0 conveyor
 vcol6 bkt6 0 2.0
+xroute7 col7 0 cparasitic c=200f
 xconveyor7 col7 bkt7 p3 p3b nbc pbc vdd 0 conveyor
 vcol7 bkt7 0 2.0
+xroute8 col8 0 cparasitic c=200f
 xconveyor8 col8 bkt8 p3 p3b nbc pbc vdd 0 conveyor
 vcol8 bkt8 0 2.0
+xroute9 col9 0 cparasitic c=200f
 xconveyor9 col9 bkt9 p3 p3b nbc pbc vdd 0 conveyor
 vcol9 bkt9 0 2.0
+xroute10 col10 0 cparasitic c=200f
 xconveyor10 col10 bkt10 p3 p3b nbc pbc vdd 0 conveyor
 vcol10 bkt10 0 2.0
+xroute11 col11 0 cparasitic c=200f
 xconveyor11 col11 bkt11 p3 p3b nbc pbc vdd 0 conveyor
 vcol11 bkt11 0 2.0
+xroute12 col12 0 cparasitic c=200f
 xconveyor12 col12 bkt12 p3 p3b nbc pbc vdd 0 conveyor
 vcol12 bkt12 0 2.0
+xroute13 col13 0 cparasitic c=200f
 xconveyor13 col13 bkt13 p3 p3b nbc pbc vdd 0 conveyor
 vcol13 bkt13 0 2.0
+xroute14 col14 0 cparasitic c=200f
 xconveyor14 col14 bkt14 p3 p3b nbc pbc vdd 0 conveyor
 vcol14 bkt14 0 2.0
+xroute15 col15 0 cparasitic c=200f
 xconveyor15 col15 bkt15 p3 p3b nbc pbc vdd 0 conveyor
 vcol15 bkt15 0 2.0
+xroute16 col16 0 cparasitic c=200f
 xconveyor16 col16 bkt16 p3 p3b nbc pbc vdd 0 conveyor
 vcol16 bkt16 0 2.0
 

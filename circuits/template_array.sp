@@ -150,7 +150,7 @@ xcell8_16 COL16 G8 CASN WL8 BL16 BLB16 VDD VSS template_cell
 *   G      40 fF   160 um row and the run to its mirror
 *   WL     50 fF   160 um row and the run from its pin
 *   BL     45 fF   120 um column and the run from its pin, each line of the pair
-*   COL    column_wire, the 120 um column and its route to the conveyor
+*   COL    25 fF   120 um column, without the route to its conveyor
 *   CASN  280 fF   grid over all rows
 xwireg1 G1 VSS cparasitic c=40f
 xwireg2 G2 VSS cparasitic c=40f
@@ -168,22 +168,22 @@ xwirewl5 WL5 VSS cparasitic c=50f
 xwirewl6 WL6 VSS cparasitic c=50f
 xwirewl7 WL7 VSS cparasitic c=50f
 xwirewl8 WL8 VSS cparasitic c=50f
-xwirecol1 COL1 VSS column_wire
-xwirecol2 COL2 VSS column_wire
-xwirecol3 COL3 VSS column_wire
-xwirecol4 COL4 VSS column_wire
-xwirecol5 COL5 VSS column_wire
-xwirecol6 COL6 VSS column_wire
-xwirecol7 COL7 VSS column_wire
-xwirecol8 COL8 VSS column_wire
-xwirecol9 COL9 VSS column_wire
-xwirecol10 COL10 VSS column_wire
-xwirecol11 COL11 VSS column_wire
-xwirecol12 COL12 VSS column_wire
-xwirecol13 COL13 VSS column_wire
-xwirecol14 COL14 VSS column_wire
-xwirecol15 COL15 VSS column_wire
-xwirecol16 COL16 VSS column_wire
+xwirecol1 COL1 VSS cparasitic c=25f
+xwirecol2 COL2 VSS cparasitic c=25f
+xwirecol3 COL3 VSS cparasitic c=25f
+xwirecol4 COL4 VSS cparasitic c=25f
+xwirecol5 COL5 VSS cparasitic c=25f
+xwirecol6 COL6 VSS cparasitic c=25f
+xwirecol7 COL7 VSS cparasitic c=25f
+xwirecol8 COL8 VSS cparasitic c=25f
+xwirecol9 COL9 VSS cparasitic c=25f
+xwirecol10 COL10 VSS cparasitic c=25f
+xwirecol11 COL11 VSS cparasitic c=25f
+xwirecol12 COL12 VSS cparasitic c=25f
+xwirecol13 COL13 VSS cparasitic c=25f
+xwirecol14 COL14 VSS cparasitic c=25f
+xwirecol15 COL15 VSS cparasitic c=25f
+xwirecol16 COL16 VSS cparasitic c=25f
 xwirebl1 BL1 VSS cparasitic c=45f
 xwireblb1 BLB1 VSS cparasitic c=45f
 xwirebl2 BL2 VSS cparasitic c=45f

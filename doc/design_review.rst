@@ -184,7 +184,8 @@ on the pending list in ``signoff/pending``.
        bench to bench (25 to 200 fF).
      - minor
      - The conveyor bench adds the bleed-only case, and one column-wire estimate
-       (``circuits/column_wire.sp``) serves the macro and every bench.
+       (``circuits/column_wire.sp``) serves the conveyor, staircase and tap benches. The array, the
+       memory bench and the cte bench keep their earlier loads for now (pending).
      - ``conveyor`` bench
    * - 25
      - The fat-zero source's regulated cascode had no stability figure.

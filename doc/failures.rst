@@ -116,14 +116,20 @@ Each failure met while the circuits were brought up, with its cause and the fix.
      - The co-simulation's output delay is 12 ns, longer than the 10 ns step cap of every bench
        that runs the sequencer, so no accepted step passes an output edge by more than the delay.
        The separate 5 ns digital buffers are gone.
-   * - ``Timestep too small`` at the start of a sequencer output ramp
-     - With ngspice's dac_bridge and 1 ns ramps the tap run stopped at reltol 1e-5 where the
-       first transfer-gate ramp starts, and with 10 ns ramps the staircase stopped at 152 us at
-       reltol 1e-4. A d_to_real and real_to_v pair passed the tap's failing point.
-     - Every sequencer output reaches its 2 kOhm through a d_to_real and real_to_v pair. Because
-       real_to_v sets no breakpoint, a triangle wave puts a time point 12 ns after every clock
-       edge, where each output ramp starts. Without it the tap gain moved by 1 % against a decade
-       tighter reltol. With it the tap gain moved by 0.08 mV.
+   * - ``Timestep too small`` a few ns after a sequencer output edge, on a node that changed from
+       run to run
+     - With ngspice's dac_bridge and 1 ns ramps the tap run stopped at reltol 1e-5 where the first
+       transfer-gate ramp starts. With a d_to_real and real_to_v pair, which sets no breakpoint,
+       the edge marker meant to put a time point at each ramp start (a pulse of zero width) set
+       breakpoints only at its first two corners, so a 1.3 V edge fell inside one 10 ns step.
+       Newton's guesses then drove the level shifter, the plate line, the transfer-gate lines and
+       VGG hundreds of volts away, the transistor model took the log of a negative number, and every
+       smaller step restarted from that NaN.
+     - Every sequencer output reaches its 2 kOhm through a d_to_real and real_to_v pair, and a
+       piecewise-linear marker with corners 1 ns before, at and 1 ns after every possible ramp start
+       makes ngspice cross each ramp in steps of about 0.1 ns. In copies of the staircase the runs
+       at ff_hot and ss_cold that had stopped at 60 and 85 us then ran to their end. A tap sample
+       still stops during the template writes (pending).
    * - The KLU solver failed runs that the sparse solver passes
      - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
        its operating point failed at sf_cold, six of thirty tap samples and three staircase corners
@@ -143,15 +149,18 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        the step was cut to nothing. With the bias block in the bench the stop moved to IBC at 77 us,
        again behind an ideal source into a reference diode, and a phi3 edge moved by 0.5 ns moved
        the stop to another bin.
-     - The bench takes NBC and PBC from the bias block and feeds IBC and IBO from sources that run
-       out of compliance near VDD, as a real reference does. The macro benches, the OTA bench and the
-       memory bench feed their bias pins the same way. All five corners run to the end, and so
-       do three runs at sf_cold with the phi3 edge moved by up to 1.3 ns. The phase lines also carry
-       the plates, gates and switches of the twelve stages left out, so their edges match the line's.
+     - A reworked bench took NBC and PBC from the bias block, fed IBC and IBO from sources that run
+       out of compliance near VDD, and loaded the phase lines with the twelve stages left out. Under
+       trapezoidal integration with KLU all five corners then ran to the end, but under the
+       sign-off's gear it stopped at sf_cold, so the bench in use is still the earlier one and
+       fs_hot stays open. The macro benches and the OTA bench feed their bias pins through such
+       compliant sources.
    * - The conveyor's phase margin was read on a light column and never at zero column current
      - Each bench carried its own column load (25 fF in the array, 100 fF in the short line and the
        staircase, 150 fF in the conveyor bench, 200 fF in memory and cte), and the conveyor bench
        stepped only 10 nA and 1 uA. With the bleed alone the cascode's pole at COL sits lowest.
-     - One ``column_wire`` cell of 0.26 pF, the longest run of 1.3 mm at 0.2 fF/um, serves the array
-       and every bench that builds a column, and the conveyor bench adds the zero-current case. The
-       worst margin is 49.6 degrees, at ff_hot with no column current.
+     - One ``column_wire`` cell of 0.26 pF, the longest run of 1.3 mm at 0.2 fF/um, serves the
+       conveyor, staircase and tap benches, and the conveyor bench adds the zero-current case. The
+       worst margin is 49.6 degrees, at ff_hot with no column current. In the array it made the
+       memory bench stop at sf_cold under gear, so the array, memory and cte keep their earlier
+       loads for now (pending).

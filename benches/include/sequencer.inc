@@ -22,10 +22,11 @@ aseq [seq_clk seq_rst_n seq_test] [seq_phi1 seq_phi2 seq_phi3 seq_rst seq_rstr s
 * Bridges with cell-like edges and drive
 * Each output is a level that ramps in 1 ns. ngspice's dac_bridge stopped runs with 'timestep too
 * small' at the start of its ramps, so every bridge is a d_to_real and real_to_v pair.
-* real_to_v sets no breakpoint, so a triangle with its corners 12 ns after every clock edge puts a
-* time point where each output ramp starts. Without it a ramp could start anywhere inside a step,
-* and the phi3 window would move by up to a step again.
-vseq_edges seq_edges 0 pulse(0 1 142n 125n 125n 0 250n)
+* real_to_v sets no breakpoint, so a marker with corners 1 ns before, at and 1 ns after the
+* start of every possible output ramp (12 ns after each clock edge) makes ngspice cross each ramp in
+* small steps. Taken inside one 10 ns step, a 1.3 V edge threw Newton's guesses at VGG so far
+* negative that the transistor model returned NaN.
+vseq_edges seq_edges 0 pwl(0 0 142n 0 143n 0.1 266n 0.9 267n 1 268n 0.9 391n 0.1 392n 0) r=142n
 rseq_edges seq_edges 0 1meg
 aseq_phi1_level seq_phi1 NULL seq_phi1_level seq_level
 aseq_phi1_bridge seq_phi1_level phi1_b seq_bridge

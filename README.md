@@ -25,40 +25,45 @@ inputs, and its correlated double sampling cancels what every packet collects al
 ## Results
 
 Every figure below comes from transistor schematics with estimated wire loads (no block is drawn
-yet) and from the sign-off run of `make test` unless the run column says otherwise. The limits
-are the specification's. Rows that are not met, or not run, are listed with their reasons in
-`signoff/pending`, which CI prints.
+yet), run with the sign-off's options (gear, reltol 1e-4, sparse solver) one bench and corner at a
+time (`signoff sim`) in the state that this table describes, unless the row says otherwise. A full
+sign-off run of this state did not finish before the table was written. The limits are the specification's. Rows that are not met, or not run, are listed with
+their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_typical, function | error at most 8 % FS | not measured: one whole-macro run takes over an hour of CPU, so CI does not run it | none | `make sim` (no finished run yet) |
-| nonlinearity | at most 2 % FS | not measured: the staircase at tt did not finish within 45 minutes | none | `make staircase` (no finished run yet) |
-| dynamic_range | at least 40 dB | not measured (whole-macro run) | none | `make macro` |
-| cte | at least 99.3 % a stage | 99.78 % (ss_cold) to 99.82 % (sf_cold); the fs_hot run stops with "timestep too small" | tt, ss_cold, ff_hot, sf_cold | sign-off, cte |
-| tap_sigma | sigma/mean at most 4 % | 12.4 % (gain 47 to 73 mV, mean 58 mV), not met; the cause is not found yet | tt, 30 mismatch samples | sign-off, tap |
+| function_typical, function | error at most 8 % FS | no figure: the whole run stopped with "timestep too small" before its judged bins in every run of this state (the last at tt after 33 CPU-minutes, before the bridge marker was mended) | none | sign-off, whole |
+| dynamic_range | at least 40 dB | no figure (whole run); the output-noise term alone is 0.53 to 0.62 mV | none | sign-off, whole |
+| phi3_spread (own row) | at most 0.1 ns | no figure (whole run) | none | sign-off, whole |
+| nonlinearity | at most 2 % FS | 2.60 % at tt, missed, in a run before the bridge marker was mended; the smallest step (9.3 nA) read 57 % of the 1 uA gain | tt | `make staircase` |
+| cte | at least 99.3 % a stage | 99.79 % (tt), 99.82 % (sf_cold), and 99.78 % (ss_cold) and 99.80 % (ff_hot) as recorded before with the same bench and options; the fs_hot run stops with "timestep too small" | four | `signoff sim`, cte |
+| tap_sigma | sigma/mean at most 4 % | 1.40 % over the 16 samples that finished in a run cut short; sample 4 stops with "timestep too small" | tt, mismatch | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
-| ota_phase_margin | at least 55 degrees | 80.1 degrees (sf_cold) to 81.3 degrees (fs_hot) | all five | sign-off, ota |
-| conveyor_phase_margin | at least 45 degrees | 61.3 degrees (ff_hot) to 65.8 degrees (ss_cold) | all five | sign-off, conveyor |
-| template_memory | 0 bit errors | 0 at every corner | all five | sign-off, memory |
-| power | at most 350 uW at 1 kHz | not measured (whole-macro run) | none | `make macro` |
+| ota_phase_margin | at least 55 degrees | 80.1 (sf_cold) to 81.3 degrees (fs_hot) | all five | `signoff sim`, ota |
+| conveyor_phase_margin | at least 45 degrees | 49.6 (ff_hot) to 54.4 degrees (ss_cold), the bleed-only case the worst | all five | `signoff sim`, conveyor |
+| fatzero_phase_margin (own row) | at least 45 degrees | 86.4 (ff_hot) to 87.0 degrees (ss_cold) | all five | `signoff sim`, fatzero |
+| template_memory | 0 bit errors | MEMORY_RESULT | MEMORY_CORNERS | `signoff sim`, memory |
+| power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
 | model rows, sequencer rows | | not built yet | | |
 
-The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
-`doc/results/diff_offset.txt`): 29 samples ran, with a mean of 0.094 mV, a sigma of 0.067 mV and
-a range of -0.055 to 0.232 mV. Sample 27 failed its operating point and has no result.
+The output-noise estimate of the whole bench (`noise::estimate`, a `.noise` simulation of the
+follower and differencer in their read and reset states plus the line's transfer noise from the
+simulated bucket capacitance) gave 0.56 mV rms at OUT at tt, 0.53 mV at ss_cold and 0.62 mV at
+ff_hot in standalone runs of its deck. It stands beside the zero-bin residual in `dr_db` and leaves
+at most 0.69 mV of residual for 40 dB.
 
-The bucket voltages stay between 0.28 V and 3.45 V in the cte bench over four corners. The boosted
-empty bucket exceeds the voltage budget's VDD - 0.2 V at every corner, because the wide transfer
-devices put the empty level VR near 1.53 V (see `doc/failures.rst`).
+The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
+`doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
+and a range of -0.101 to 0.184 mV.
+
+The convergence record of the sign-off's options (`make convergence`, `doc/results/convergence.txt`)
+does not yet show them converged for the line, see the pending list.
 
 The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
 the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
 most 6.5 ns of shifter delay (13.1 ns with the driver and its load) at ss_cold, over 0 and 70 C and
-VDDD 1.08 and 1.32 V against VDD 3.0 and 3.6 V.
-
-Run times in the sign-off run of `make test` (wall seconds on 8 busy cores, printed by `make
-run-times`): memory 221 to 656 s (sf_cold), cte 321 to 349 s, tap 191 to 241 s a sample, ota and
-conveyor under 20 s. The plan's budget was 3 minutes for memory and 1 minute for cte and tap.
+VDDD 1.08 and 1.32 V against VDD 3.0 and 3.6 V. That figure comes from an earlier run and was not
+repeated for this table.
 
 ## Set-up and use
 
@@ -168,7 +173,9 @@ the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro
 | diff_offset | the differencer at zero input | `zero_out_mv` |
 
 One column-wire estimate (`circuits/column_wire.sp`, 260 fF for the longest run from the array to
-its conveyor) loads every column of the macro and of every bench.
+its conveyor) loads the columns of the conveyor, staircase and tap benches. The array, the memory
+bench and the cte bench keep their earlier loads until the memory bench runs at every corner with
+it (see the pending list).
 
 The trim sweep (20 points of about 15 CPU-minutes each) runs only when the parameter `run_long` is
 1 (`make trim` passes `--at run_long=1`), and `trimmed_gain` stays pending until the search is
