@@ -161,6 +161,6 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        stepped only 10 nA and 1 uA. With the bleed alone the cascode's pole at COL sits lowest.
      - One ``column_wire`` cell of 0.26 pF, the longest run of 1.3 mm at 0.2 fF/um, serves the
        conveyor, staircase and tap benches, and the conveyor bench adds the zero-current case. The
-       worst margin is 49.6 degrees, at ff_hot with no column current. In the array it made the
-       memory bench stop at sf_cold under gear, so the array, memory and cte keep their earlier
-       loads for now (pending).
+       worst margin is 49.6 degrees, at ff_hot with no column current. The memory bench with it in
+       the array and with compliant bias sources stopped at sf_cold under gear, so the array, memory
+       and cte keep their earlier loads for now (pending).

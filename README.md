@@ -174,8 +174,7 @@ the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro
 
 One column-wire estimate (`circuits/column_wire.sp`, 260 fF for the longest run from the array to
 its conveyor) loads the columns of the conveyor, staircase and tap benches. The array, the memory
-bench and the cte bench keep their earlier loads until the memory bench runs at every corner with
-it (see the pending list).
+bench and the cte bench keep their earlier loads for now (see the pending list).
 
 The trim sweep (20 points of about 15 CPU-minutes each) runs only when the parameter `run_long` is
 1 (`make trim` passes `--at run_long=1`), and `trimmed_gain` stays pending until the search is
