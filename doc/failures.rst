@@ -127,8 +127,9 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        smaller step restarted from that NaN.
      - Every sequencer output reaches its 2 kOhm through a d_to_real and real_to_v pair, and a
        piecewise-linear marker with corners 1 ns before, at and 1 ns after every possible ramp start
-       makes ngspice cross each ramp in steps of about 0.1 ns. In copies of the staircase the runs
-       at ff_hot and ss_cold that had stopped at 60 and 85 us then ran to their end. A tap sample
+       makes ngspice cross each ramp in steps of about 0.1 ns. In copies of the staircase under
+       trapezoidal integration with KLU the runs at ff_hot and ss_cold that had stopped at 60 and
+       85 us then ran to their end. A tap sample
        still stops during the template writes (pending).
    * - The KLU solver failed runs that the sparse solver passes
      - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
