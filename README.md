@@ -57,8 +57,10 @@ The differencer's zero-input output over 30 mismatch samples at tt (`make mismat
 `doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
 and a range of -0.101 to 0.184 mV.
 
-The convergence record of the sign-off's options (`make convergence`, `doc/results/convergence.txt`)
-does not yet show them converged for the line, see the pending list.
+The convergence record of the sign-off's options (`make convergence`, `doc/results/convergence.txt`,
+tap and cte at tt): the tap gain moved by 3.6 uV at a decade tighter reltol and at half the step cap,
+against 0.13 mV allowed. The cte bench at the tighter reltol stopped with "timestep too small", so
+the record does not yet cover the cte row (see the pending list).
 
 The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
 the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
