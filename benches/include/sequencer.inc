@@ -22,11 +22,26 @@ aseq [seq_clk seq_rst_n seq_test] [seq_phi1 seq_phi2 seq_phi3 seq_rst seq_rstr s
 * Bridges with cell-like edges and drive
 * Each output is a level that ramps in 1 ns. ngspice's dac_bridge stopped runs with 'timestep too
 * small' at the start of its ramps, so every bridge is a d_to_real and real_to_v pair.
-* real_to_v sets no breakpoint, so a marker with corners 1 ns before, at and 1 ns after the
-* start of every possible output ramp (12 ns after each clock edge) makes ngspice cross each ramp in
-* small steps. Taken inside one 10 ns step, a 1.3 V edge threw Newton's guesses at VGG so far
-* negative that the transistor model returned NaN.
-vseq_edges seq_edges 0 pwl(0 0 142n 0 143n 0.1 266n 0.9 267n 1 268n 0.9 391n 0.1 392n 0) r=142n
+* real_to_v sets no breakpoint, so a marker with corners 1 ns before, at and 1 ns after the start
+* of every output ramp makes ngspice cross each ramp in small steps. Taken inside one 10 ns step, a
+* 1.3 V edge threw Newton's guesses at VGG so far negative that the transistor model returned NaN.
+* The corners follow the sequencer's schedule in test mode with RST_N released at 2 us: the
+* transfer gates close at 2.767 us for the line clear and open again in the first bin at 22.63 us,
+* and every 4 us bin changes outputs 12 ns after the rising clock edge of phases 0, 1, 2, 3, 5, 6,
+* 7, 8, 11, 12 and 14 and after the falling edge in phases 3, 6, 8 and 10. Clock edges that change
+* no output get no corner, because each corner costs the run about 17 time points.
+* tests/marker.test checks the corners against the sequencer's own edges.
+vseq_edges seq_edges 0 pwl(0n 0 2766n 0 2767n 0.1 2768n 0 22641n 0 22642n 0.1 22643n 0 22766n 0
++ 22767n 0.1 22768n 0 22891n 0 22892n 0.1 22893n 0 23141n 0 23142n 0.1 23143n 0 23391n 0
++ 23392n 0.1 23393n 0 23516n 0 23517n 0.1 23518n 0 23891n 0 23892n 0.1 23893n 0 24141n 0
++ 24142n 0.1 24143n 0 24266n 0 24267n 0.1 24268n 0 24391n 0 24392n 0.1 24393n 0 24641n 0
++ 24642n 0.1 24643n 0 24766n 0 24767n 0.1 24768n 0 25266n 0 25267n 0.1 25268n 0 25391n 0
++ 25392n 0.1 25393n 0 25641n 0 25642n 0.1 25643n 0 26141n 0 26142n 0.1 26143n 0 26641n 0
++ 26642n 0.1 26643n 0 26891n 0 26892n 0.1 26893n 0 27141n 0 27142n 0.1 27143n 0 27391n 0
++ 27392n 0.1 27393n 0 27516n 0 27517n 0.1 27518n 0 27891n 0 27892n 0.1 27893n 0 28141n 0
++ 28142n 0.1 28143n 0 28266n 0 28267n 0.1 28268n 0 28391n 0 28392n 0.1 28393n 0 28641n 0
++ 28642n 0.1 28643n 0 28766n 0 28767n 0.1 28768n 0 29266n 0 29267n 0.1 29268n 0 29391n 0
++ 29392n 0.1 29393n 0 29641n 0 29642n 0.1 29643n 0 30141n 0 30142n 0.1 30143n 0 30641n 0) r=26641n
 rseq_edges seq_edges 0 1meg
 aseq_phi1_level seq_phi1 NULL seq_phi1_level seq_level
 aseq_phi1_bridge seq_phi1_level phi1_b seq_bridge
