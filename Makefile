@@ -9,7 +9,7 @@ COSIM := $(BUILD)/rtl/sequencer.so
 CASES := whole power tap staircase trim
 STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
 
-.PHONY: all rtl stimulus sim power trim staircase unit test mismatch convergence run-times clean
+.PHONY: all rtl stimulus sim power trim staircase unit test mismatch convergence convergence-line convergence-whole run-times clean
 
 all: rtl
 
@@ -81,17 +81,32 @@ mismatch: rtl
 	  > doc/results/diff_offset.txt
 	@cat doc/results/diff_offset.txt
 
-# Record how far the line's figures move at a decade tighter tolerance and half the step cap
+# Record how far the figures move at a decade tighter tolerance and half the step cap
 # Each bench is recorded even when the other fails.
-convergence: rtl
+convergence: convergence-line convergence-whole
+
+convergence-line: rtl
 	@mkdir -p doc/results
 	@status=0; \
-	{ echo "# Convergence of the sign-off's simulator options, schematic, tt (make convergence)"; \
+	{ echo "# Convergence of the sign-off's simulator options, schematic, tt (make convergence-line)"; \
 	  echo "# A figure passes when it moves by less than a tenth of its margin."; } > doc/results/convergence.txt; \
 	tclsh scripts/convergence.tcl tap - gain 1.3e-3 >> doc/results/convergence.txt 2>$(BUILD)/convergence_tap.log || status=1; \
 	tclsh scripts/convergence.tcl cte "tclsh scripts/measure.tcl cte" cte_pct 0.45 \
 	    >> doc/results/convergence.txt 2>$(BUILD)/convergence_cte.log || status=1; \
 	cat doc/results/convergence.txt; exit $$status
+
+# The whole bench's own set, against the sign-off's reltol and half its step cap
+# Margins: the function row's 8 % of full scale, the residual's share of a 40 dB range beside
+# about 0.6 mV of noise, and the pulse-spread row's 0.1 ns.
+convergence-whole: rtl
+	@mkdir -p doc/results
+	@status=0; \
+	{ echo "# Convergence of the whole bench's options, schematic, tt (make convergence-whole)"; \
+	  echo "# A figure passes when it moves by less than a tenth of its margin."; } > doc/results/convergence_whole.txt; \
+	tclsh scripts/convergence.tcl whole 'tclsh scripts/whole.tcl transient $$SIGNOFF_DIR' \
+	    error_pct 8 residual_mv 0.6 phi3_spread_ns 0.1 \
+	    >> doc/results/convergence_whole.txt 2>$(BUILD)/convergence_whole.log || status=1; \
+	cat doc/results/convergence_whole.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,8 @@
 hound-correlator whole macro at one corner
+* Looser relative tolerance and the KLU solver, for run time
+* Convergence record: doc/results/convergence_whole.txt (make convergence-whole). At the
+* sign-off's reltol of 1e-4 the run takes about twice as long.
+.option reltol=1e-3 klu
 .include circuits/template_array.sp
 .include circuits/bbd_line.sp
 .include circuits/differencer.sp

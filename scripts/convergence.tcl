@@ -49,24 +49,31 @@ proc convergence::halve_step {line} {
     return [join $result " "]
 }
 
-# Deck text of one variant: the sign-off's set, a decade tighter, or half the step cap
+# Deck text of one variant: its own set, every option line a decade tighter, or half the step cap
 proc convergence::variant {text name} {
     switch -- $name {
         set {
             return $text
         }
         tighter {
-            if {![regexp -line {^\.option .*\mreltol=.*$} $text line]} {
+            set lines {}
+            set found 0
+            foreach line [split $text \n] {
+                if {[regexp {^\.option\s} $line]} {
+                    foreach name {reltol vntol abstol chgtol} {
+                        if {[regexp "\\m$name=(\\S+)" $line -> value]} {
+                            set value [format %.3g [expr {[number $value] / 10.0}]]
+                            regsub "\\m$name=\\S+" $line "$name=$value" line
+                            incr found
+                        }
+                    }
+                }
+                lappend lines $line
+            }
+            if {!$found} {
                 error "the deck has no reltol"
             }
-            set tightened $line
-            foreach name {reltol vntol abstol chgtol} {
-                if {[regexp "\\m$name=(\\S+)" $line -> value]} {
-                    set value [format %.3g [expr {[number $value] / 10.0}]]
-                    regsub "\\m$name=\\S+" $tightened "$name=$value" tightened
-                }
-            }
-            return [string map [list $line $tightened] $text]
+            return [join $lines \n]
         }
         halfstep {
             set lines {}
@@ -89,14 +96,14 @@ proc convergence::variant {text name} {
     }
 }
 
-# Run one variant in its own folder and return its figures
-proc convergence::run_variant {bench source post name} {
+# Start one variant in its own folder and return the folder
+proc convergence::start_variant {bench source name} {
     variable root
     set folder [file join $root build convergence $bench $name]
     file delete -force $folder
     file mkdir $folder
     foreach file [glob -directory [file dirname $source] *] {
-        if {[file tail $file] ni {run.sp run.log}} {
+        if {[file isfile $file] && [file extension $file] ni {.sp .log .dat}} {
             file copy $file $folder
         }
     }
@@ -106,17 +113,25 @@ proc convergence::run_variant {bench source post name} {
     close $handle
     puts stderr "convergence: running $bench ($name)"
     set init [file join $root build signoff correlator.sim.$bench spice]
-    set status [catch {exec env SPICE_USERINIT_DIR=$init PDK=ihp-sg13g2 ROOT=$root \
-        sh -c "cd '$folder' && ngspice -b run.sp" 2>@1} log]
-    set handle [open [file join $folder run.log] w]
-    puts $handle $log
-    close $handle
-    if {$status || [regexp -line {^\s*(Error|ERROR)\b|Timestep too small|simulation aborted} $log]} {
+    exec env SPICE_USERINIT_DIR=$init PDK=ihp-sg13g2 ROOT=$root \
+        sh -c "cd '$folder' && { ngspice -b run.sp > run.log 2>&1; echo \$? > status; }" &
+    return $folder
+}
+
+# Wait for a started variant and return its figures
+proc convergence::finish_variant {bench post name folder} {
+    set status [file join $folder status]
+    while {![file exists $status] || [string trim [measure::slurp $status]] eq ""} {
+        after 5000
+    }
+    set code [string trim [measure::slurp $status]]
+    set log [measure::slurp [file join $folder run.log]]
+    if {$code ne "0" || [regexp -line {^\s*(Error|ERROR)\b|Timestep too small|simulation aborted} $log]} {
         error "$bench ($name) failed, see [file join $folder run.log]"
     }
     set found [simulate::figures $log]
     if {$post ne ""} {
-        set found [dict merge $found [simulate::figures [exec env SIGNOFF_DIR=$folder sh -c "cd '$root' && $post"]]]
+        set found [dict merge $found [simulate::figures [exec env SIGNOFF_DIR=$folder sh -c "cd '[pwd]' && $post"]]]
     }
     return $found
 }
@@ -160,19 +175,32 @@ proc convergence::main {argv} {
     # Run the bench once at the typical corner with the sign-off's set
     puts stderr "convergence: signoff sim $bench at tt"
     exec signoff sim $config $bench --corner tt --samples 0 >@stderr 2>@stderr
-    set source [file join $root build signoff correlator.sim.$bench spec $bench tt run.sp]
+    set folder [file join $root build signoff correlator.sim.$bench spec $bench tt]
+    set source [file join $folder run.sp]
     if {![file exists $source]} {
-        error "no deck at $source"
+        set source [file join $folder $bench.sp]
+    }
+    if {![file exists $source]} {
+        error "no deck in $folder"
     }
 
-    # Run the three variants
-    set results [dict create]
+    # Run the three variants side by side
+    set folders [dict create]
     foreach name {set tighter halfstep} {
-        if {[catch {run_variant $bench $source $post $name} found]} {
+        dict set folders $name [start_variant $bench $source $name]
+    }
+    set results [dict create]
+    set failed 0
+    foreach name {set tighter halfstep} {
+        if {[catch {finish_variant $bench $post $name [dict get $folders $name]} found]} {
             puts "convergence: $bench $name run failed: $found"
-            exit 1
+            set failed 1
+        } else {
+            dict set results $name $found
         }
-        dict set results $name $found
+    }
+    if {$failed} {
+        exit 1
     }
     lassign [judge $results $margins] worst rows
     puts [format "%-16s %12s %12s %12s %10s %10s  %s" figure set "reltol/10" "cap/2" move margin result]

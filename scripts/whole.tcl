@@ -27,10 +27,33 @@ proc whole::judged {case rows} {
     return $result
 }
 
-proc whole::main {} {
+# Figures of a finished transient from the files it wrote in its folder
+proc whole::transient {folder} {
     variable root
-    variable deck
     variable case
+    set caseData [measure::expand_case [measure::read_case [file join $root $case]]]
+    set rows [measure::read_rows [file join $folder whole.dat] 3]
+    measure::check_valid $caseData $rows
+    set outputs [judged $caseData $rows]
+    set function [measure::function_error $caseData $outputs]
+    set zeros [measure::zero_outputs $caseData $outputs]
+    set pulses [measure::pulse_spread [measure::read_rows [file join $folder phi3.dat] 2]]
+    set residual 0.0
+    foreach value $zeros {
+        set residual [expr {max($residual, abs($value))}]
+    }
+    return [list \
+        error_pct [dict get $function error_pct] \
+        fs_mv [dict get $function fs_mv] \
+        residual_mv [expr {$residual * 1e3}] \
+        zeros $zeros \
+        phi3_spread_ns [dict get $pulses spread_ns] \
+        phi3_min_ns [dict get $pulses min_ns] \
+        phi3_max_ns [dict get $pulses max_ns]]
+}
+
+proc whole::main {} {
+    variable deck
     variable extremes
     simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR
     set folder $::env(SIGNOFF_DIR)
@@ -46,37 +69,46 @@ proc whole::main {} {
     }
 
     # Judge the outputs from the first valid bin on
-    set caseData [measure::expand_case [measure::read_case [file join $root $case]]]
-    set rows [measure::read_rows [file join $folder whole.dat] 3]
-    measure::check_valid $caseData $rows
-    set outputs [judged $caseData $rows]
-    set function [measure::function_error $caseData $outputs]
-    set zeros [measure::zero_outputs $caseData $outputs]
-    set pulses [measure::pulse_spread [measure::read_rows [file join $folder phi3.dat] 2]]
+    set figures [transient $folder]
 
     # Estimate the rms noise at OUT at this corner
     set noiseFolder [file join $folder noise]
     file mkdir $noiseFolder
     set noise [noise::estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $noiseFolder]
     set noiseVolts [expr {[dict get $noise noise_mv] * 1e-3}]
-    set range [measure::dynamic_range [expr {[dict get $function fs_mv] * 1e-3}] $zeros $noiseVolts]
+    set range [measure::dynamic_range [expr {[dict get $figures fs_mv] * 1e-3}] [dict get $figures zeros] $noiseVolts]
 
     measure::report [list \
-        error_pct [dict get $function error_pct] \
-        fs_mv [dict get $function fs_mv] \
+        error_pct [dict get $figures error_pct] \
+        fs_mv [dict get $figures fs_mv] \
         dr_db [dict get $range dr_db] \
         residual_mv [dict get $range residual_mv] \
         noise_est_mv [dict get $range noise_mv] \
-        phi3_spread_ns [dict get $pulses spread_ns] \
-        phi3_min_ns [dict get $pulses min_ns] \
-        phi3_max_ns [dict get $pulses max_ns]]
+        phi3_spread_ns [dict get $figures phi3_spread_ns] \
+        phi3_min_ns [dict get $figures phi3_min_ns] \
+        phi3_max_ns [dict get $figures phi3_max_ns]]
     foreach name $extremes {
         measure::report [list $name [dict get $printed $name]]
     }
 }
 
+# Print the transient's figures from a run folder, for the convergence record
+proc whole::report_transient {folder} {
+    set figures [transient $folder]
+    measure::report [list \
+        error_pct [dict get $figures error_pct] \
+        fs_mv [dict get $figures fs_mv] \
+        residual_mv [dict get $figures residual_mv] \
+        phi3_spread_ns [dict get $figures phi3_spread_ns]]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {whole::main} message]} {
+    if {[lindex $argv 0] eq "transient"} {
+        set command [list whole::report_transient [lindex $argv 1]]
+    } else {
+        set command whole::main
+    }
+    if {[catch $command message]} {
         puts stderr "whole: $message"
         exit 1
     }

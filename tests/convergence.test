@@ -25,6 +25,10 @@ test tighter-known "every tolerance of the option line is a decade tighter" -bod
     convergence::variant "title\n.option seed=1 method=trap reltol=1e-4 vntol=2e-6 klu\nr1 a 0 1k" tighter
 } -result "title\n.option seed=1 method=trap reltol=1e-05 vntol=2e-07 klu\nr1 a 0 1k"
 
+test tighter-every-line "a deck's own option line is tightened as well as the header's" -body {
+    convergence::variant "title\n.option seed=1 method=gear reltol=1e-4\n.option reltol=1e-3 klu\nr1 a 0 1k" tighter
+} -result "title\n.option seed=1 method=gear reltol=1e-05\n.option reltol=0.0001 klu\nr1 a 0 1k"
+
 test tighter-missing "a deck without reltol fails" -body {
     convergence::variant "title\n.option method=trap\n" tighter
 } -returnCodes error -result {the deck has no reltol}
