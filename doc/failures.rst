@@ -144,18 +144,19 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        whole run bin 17 sat 16 % of full scale off the fitted line while every later bin was within
        0.75 %.
      - VALID stays low for 18 bins, and the whole bench judges its outputs from bin 18.
-   * - ``Timestep too small`` on NBC at 29 us in the cte bench at fs_hot
-     - The bench made NBC and PBC from ideal 1 uA sources into bare reference diodes. In the first
-       iterate after a phi3 edge the kit's PSP model of the pMOS devices on PBC returned NaN, and
-       the step was cut to nothing. With the bias block in the bench the stop moved to IBC at 77 us,
-       again behind an ideal source into a reference diode, and a phi3 edge moved by 0.5 ns moved
-       the stop to another bin.
-     - A reworked bench took NBC and PBC from the bias block, fed IBC and IBO from sources that run
-       out of compliance near VDD, and loaded the phase lines with the twelve stages left out. Under
-       trapezoidal integration with KLU all five corners then ran to the end, but under the
-       sign-off's gear it stopped at sf_cold, so the bench in use is still the earlier one and
-       fs_hot stays open. The macro benches and the OTA bench feed their bias pins through such
-       compliant sources.
+   * - ``Timestep too small`` on NBC at 29 us in the cte bench at fs_hot, and at a TG1 edge at
+       25 us in its copy at a decade tighter reltol
+     - The bench made its sequencer lines from repeating pulses, and at some periods ngspice set no
+       breakpoint at the end of a pulse's 2 ns edge. At 29.25 us the first step after the phi3 edge
+       began was 5 ns long and took the whole edge. Newton's guesses then drove the phi3 level
+       shifter to 7 V and P3 to 28 V, then the fat zero's output and, after it, NBC to hundreds of
+       volts, until the kit's PSP model returned NaN and every smaller step restarted from it. The
+       reltol 1e-5 copy took a 2.6 ns step over the TG1 edge at 24.875 us; the smaller steps
+       restarted from its guesses, and those in the latch of the VGG level shifter swung between
+       two states without end. A reworked bench with the bias block only moved the stop.
+     - Every sequencer line of the cte bench is written out as PWL corners, each of which ngspice
+       keeps as a breakpoint. The bench, with its bias sources as before, then ran to its end at
+       all five corners and in both convergence copies.
    * - The conveyor's phase margin was read on a light column and never at zero column current
      - Each bench carried its own column load (25 fF in the array, 100 fF in the short line and the
        staircase, 150 fF in the conveyor bench, 200 fF in memory and cte), and the conveyor bench

@@ -37,7 +37,7 @@ specification's. Rows that are not met, or not run, are listed with their reason
 | dynamic_range | at least 40 dB | no figure (whole run); the output-noise term alone is 0.53 to 0.62 mV | none | sign-off, whole |
 | phi3_spread (own row) | at most 0.1 ns | no figure (whole run) | none | sign-off, whole |
 | nonlinearity | at most 2 % FS | 2.60 % at tt, missed, in a run under trapezoidal integration with KLU before the edge marker was mended; the smallest step (9.3 nA) read 57 % of the 1 uA gain | tt | `make staircase` |
-| cte | at least 99.3 % a stage | 99.78 % (ss_cold) to 99.82 % (sf_cold); the fs_hot run stops with "timestep too small" | four | `signoff sim`, cte |
+| cte | at least 99.3 % a stage | 99.71 % (fs_hot) to 99.82 % (sf_cold) | all five | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.40 % over the 16 samples that finished in a run cut short; sample 4 stops with "timestep too small" | tt, mismatch | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
 | ota_phase_margin | at least 55 degrees | 80.1 (sf_cold) to 81.3 degrees (fs_hot) | all five | `signoff sim`, ota |
@@ -59,8 +59,9 @@ and a range of -0.101 to 0.184 mV.
 
 The convergence record of the sign-off's options (`make convergence`, `doc/results/convergence.txt`,
 tap and cte at tt): the tap gain moved by 3.6 uV at a decade tighter reltol and at half the step cap,
-against 0.13 mV allowed. The cte bench at the tighter reltol stopped with "timestep too small", so
-the record does not yet cover the cte row (see the pending list).
+against 0.13 mV allowed. The cte figure, 99.789 % under the sign-off's set, read 99.723 % at a decade
+tighter reltol and 99.757 % at half the step cap. Its move of 0.066 % is more than the 0.045 %
+allowed, so the set is not shown converged for the cte row (see the pending list).
 
 The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
 the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
