@@ -91,7 +91,7 @@ convergence-line: rtl
 	{ echo "# Convergence of the sign-off's simulator options, schematic, tt (make convergence-line)"; \
 	  echo "# A figure passes when it moves by less than a tenth of its margin."; } > doc/results/convergence.txt; \
 	tclsh scripts/convergence.tcl tap - gain 1.3e-3 >> doc/results/convergence.txt 2>$(BUILD)/convergence_tap.log || status=1; \
-	tclsh scripts/convergence.tcl cte "tclsh scripts/measure.tcl cte" cte_pct 0.45 \
+	tclsh scripts/convergence.tcl cte "tclsh scripts/measure.tcl cte" cte_pct 0.3 \
 	    >> doc/results/convergence.txt 2>$(BUILD)/convergence_cte.log || status=1; \
 	cat doc/results/convergence.txt; exit $$status
 

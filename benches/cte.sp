@@ -1,4 +1,8 @@
 Charge transfer of four line stages
+* Tighter relative tolerance for the small increment's 0.4 mV
+* At the sign-off's reltol of 1e-4 the cte figure read about 0.07 % high. Convergence record:
+* doc/results/convergence.txt, cte (make convergence-line).
+.option reltol=1e-5
 
 * The phase lines come from phase_drivers. The extra phi3 lines of the large
 * packet sources are bench pulses with 10 ns edges through 100 Ohm.

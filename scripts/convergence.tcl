@@ -162,8 +162,13 @@ proc convergence::judge {results margins} {
 proc convergence::main {argv} {
     variable root
     variable config
+    set reuse 0
+    if {[lindex $argv 0] eq "-reuse"} {
+        set reuse 1
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 4 || [llength $argv] % 2 != 0} {
-        error "usage: convergence.tcl BENCH POST|- FIGURE MARGIN ?FIGURE MARGIN ...?"
+        error "usage: convergence.tcl ?-reuse? BENCH POST|- FIGURE MARGIN ?FIGURE MARGIN ...?"
     }
     lassign $argv bench post
     if {$post eq "-"} {
@@ -172,9 +177,12 @@ proc convergence::main {argv} {
     set margins [lrange $argv 2 end]
     cd $root
 
-    # Run the bench once at the typical corner with the sign-off's set
-    puts stderr "convergence: signoff sim $bench at tt"
-    exec signoff sim $config $bench --corner tt --samples 0 >@stderr 2>@stderr
+    # Run the bench once at the typical corner, unless its last run is to be reused
+    # signoff sim exits non-zero when a row misses, and the deck it leaves is still good.
+    if {!$reuse} {
+        puts stderr "convergence: signoff sim $bench at tt"
+        catch {exec signoff sim $config $bench --corner tt --samples 0 >@stderr 2>@stderr}
+    }
     set folder [file join $root build signoff correlator.sim.$bench spec $bench tt]
     set source [file join $folder run.sp]
     if {![file exists $source]} {
