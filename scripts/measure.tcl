@@ -7,6 +7,7 @@ namespace eval measure {
     variable activeTicks 16
     # One full-scale bin: 8 channels at 1 uA through 8 set bits, each copy IIN/8
     variable fullScaleAmps 1e-6
+    variable lineStages 16
 }
 
 # Whole text of a file
@@ -283,13 +284,13 @@ proc measure::low_gain {rows floor} {
 }
 
 # Pair each staircase level with half its rise and fall at the output
-proc measure::staircase_points {case rows} {
+proc measure::staircase_points {events rows} {
     set outputs [dict create]
     foreach row $rows {
         dict set outputs [expr {int([lindex $row 0])}] [lindex $row 1]
     }
     set points {}
-    dict for {bin levels} [dict get $case events] {
+    dict for {bin levels} $events {
         set next [expr {$bin + 1}]
         foreach needed [list $bin $next] {
             if {![dict exists $outputs $needed]} {
@@ -300,6 +301,51 @@ proc measure::staircase_points {case rows} {
         lappend points [list [lindex $levels 0] $step]
     }
     return $points
+}
+
+# Split the staircase events into the pass before the load and the pass under it
+# A loaded event must wait until the packet before it has collected the load in every column, and
+# an unloaded event must end before the load starts.
+proc measure::staircase_passes {case} {
+    variable lineStages
+    foreach key {events load_from} {
+        if {![dict exists $case $key]} {
+            error "case lacks '$key'"
+        }
+    }
+    set loadFrom [dict get $case load_from]
+    set passes [dict create unloaded {} loaded {}]
+    dict for {bin levels} [dict get $case events] {
+        if {$bin + 1 < $loadFrom} {
+            dict lappend passes unloaded $bin $levels
+        } elseif {$bin >= $loadFrom + $lineStages} {
+            dict lappend passes loaded $bin $levels
+        } else {
+            error "bin $bin falls while the load fills the line"
+        }
+    }
+    return $passes
+}
+
+# Nonlinearity and smallest-step gain of each pass, with the worse of the two passes
+proc measure::staircase {case rows} {
+    set passes [staircase_passes $case]
+    set figures [dict create]
+    foreach pass {unloaded loaded} {
+        if {[dict size [dict get $passes $pass]] == 0} {
+            error "the case has no $pass pass"
+        }
+        set points [staircase_points [dict get $passes $pass] $rows]
+        set linearity [nonlinearity $points]
+        set low [low_gain $points [dict get $case floor]]
+        dict set figures nonlin_${pass}_pct [dict get $linearity nonlin_pct]
+        dict set figures gain_low_${pass}_pct [dict get $low gain_low_pct]
+        dict set figures fs_${pass}_mv [dict get $linearity fs_mv]
+        dict set figures low_step_na [dict get $low low_step_na]
+    }
+    set nonlin [expr {max([dict get $figures nonlin_unloaded_pct], [dict get $figures nonlin_loaded_pct])}]
+    set gainLow [expr {min([dict get $figures gain_low_unloaded_pct], [dict get $figures gain_low_loaded_pct])}]
+    return [list nonlin_pct $nonlin gain_low_pct $gainLow {*}$figures]
 }
 
 # Ideal differenced correlation, in full-scale bins
@@ -406,7 +452,7 @@ proc measure::expand_case {case} {
         lappend inputs $schedule
     }
     set expanded [dict create template [dict get $case template] bins $bins inputs $inputs]
-    foreach key {valid_from zero_bins} {
+    foreach key {valid_from zero_bins load_from load_level} {
         if {[dict exists $case $key]} {
             dict set expanded $key [dict get $case $key]
         }
@@ -499,8 +545,7 @@ proc measure::main {argv} {
         }
         staircase {
             set case [read_case [file join [file dirname [info script]] .. tests cases staircase.case]]
-            set points [staircase_points $case [read_rows [file join $folder staircase.dat] 2]]
-            report [concat [nonlinearity $points] [low_gain $points [dict get $case floor]]]
+            report [staircase $case [read_rows [file join $folder staircase.dat] 2]]
         }
         offsets {
             lassign [sample_figures $folder zero_out_mv] found failed

@@ -134,6 +134,86 @@ test low-gain-sign "an output that falls at the top level fails" -body {
     measure::low_gain {{2e-8 0.00125} {1e-6 -0.125}} 1e-8
 } -returnCodes error -result {the highest level gives no positive output}
 
+# Staircase passes
+proc staircase_case {} {
+    set events [dict create]
+    foreach first {2 26} {
+        foreach {offset level} {0 1e-8 2 2e-8 4 1.1e-7 6 1e-6} {
+            dict set events [expr {$first + $offset}] [list $level]
+        }
+    }
+    dict create floor 1e-8 load_from 10 events $events
+}
+
+# Output rows for one pass: the third level's step bowed up by bow volts, the smallest step scaled by low
+proc staircase_rows {first gain bow {low 1.0}} {
+    set rows {}
+    foreach {offset level} {0 1e-8 2 2e-8 4 1.1e-7 6 1e-6} {
+        set step [expr {$gain * ($level - 1e-8)}]
+        if {$offset == 2} {
+            set step [expr {$step * $low}]
+        } elseif {$offset == 4} {
+            set step [expr {$step + $bow}]
+        }
+        lappend rows [list [expr {$first + $offset}] $step] [list [expr {$first + $offset + 1}] [expr {-$step}]]
+    }
+    return $rows
+}
+
+test staircase-known "a straight unloaded pass reads zero, and a 1 mV bow on a 125 mV loaded pass reads 0.57 %" -body {
+    set rows [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 125e3 1e-3]]
+    set figures [measure::staircase [staircase_case] $rows]
+    list [near [dict get $figures nonlin_unloaded_pct] 0.0 1e-9] \
+        [near [dict get $figures nonlin_loaded_pct] 0.5655 1e-3] \
+        [near [dict get $figures nonlin_pct] [dict get $figures nonlin_loaded_pct] 1e-12] \
+        [near [dict get $figures fs_unloaded_mv] 125.0 1e-6] [near [dict get $figures low_step_na] 10.0 1e-9]
+} -result {1 1 1 1 1}
+
+test staircase-order "the worse pass sets nonlin_pct, and the lower gain_low_pct, in either order" -body {
+    set first [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 2e-3 0.6] [staircase_rows 26 125e3 1e-3 0.8]]]
+    set second [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 1e-3 0.8] [staircase_rows 26 125e3 2e-3 0.6]]]
+    list [near [dict get $first nonlin_pct] [dict get $first nonlin_unloaded_pct] 1e-12] \
+        [expr {[dict get $first nonlin_pct] > [dict get $first nonlin_loaded_pct]}] \
+        [near [dict get $second nonlin_pct] [dict get $second nonlin_loaded_pct] 1e-12] \
+        [expr {[dict get $second nonlin_pct] > [dict get $second nonlin_unloaded_pct]}] \
+        [near [dict get $first gain_low_pct] 60.0 1e-9] [near [dict get $first gain_low_loaded_pct] 80.0 1e-9] \
+        [near [dict get $second gain_low_pct] 60.0 1e-9] [near [dict get $second gain_low_unloaded_pct] 80.0 1e-9]
+} -result {1 1 1 1 1 1 1 1}
+
+test staircase-sign "a pass whose output falls with its input fails" -body {
+    measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 -125e3 0.0]]
+} -returnCodes error -result {output falls with input}
+
+test staircase-missing-bin "a bin missing from the loaded pass fails" -body {
+    set rows [lrange [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 125e3 0.0]] 0 end-1]
+    measure::staircase [staircase_case] $rows
+} -returnCodes error -result {no output for bin 33}
+
+test staircase-filling "a level while the load fills the line fails" -body {
+    set case [staircase_case]
+    dict set case events 12 {5e-7}
+    measure::staircase $case [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 125e3 0.0]]
+} -returnCodes error -result {bin 12 falls while the load fills the line}
+
+test staircase-no-load "a case without a load fails" -body {
+    measure::staircase [dict remove [staircase_case] load_from] {}
+} -returnCodes error -result {case lacks 'load_from'}
+
+test staircase-one-pass "a case whose levels all precede the load fails" -body {
+    set case [dict replace [staircase_case] load_from 40]
+    measure::staircase $case [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 125e3 0.0]]
+} -returnCodes error -result {the case has no loaded pass}
+
+test staircase-garbled "a garbled staircase row fails" -body {
+    measure::read_rows [makeFile "# bin out_minus_ref\n18 0.001\n19 -0.001 0.2" bad_staircase.dat] 2
+} -returnCodes error -match glob -result {*expected 2 numbers*}
+
+test staircase-file "the committed case splits into two passes of eight levels" -body {
+    set case [measure::read_case [file join [file dirname [info script]] cases staircase.case]]
+    set passes [measure::staircase_passes $case]
+    list [dict size [dict get $passes unloaded]] [dict size [dict get $passes loaded]]
+} -result {8 8}
+
 # Function error after one gain fit
 set smallCase [dict create template {10 01} bins 5 inputs {{0 8e-6 0 0 0} {0 0 0 0 0}}]
 
