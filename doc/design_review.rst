@@ -133,9 +133,10 @@ on the pending list in ``signoff/pending``.
        must handle 5 pC, and the shield may leave saturation at ss_cold for the last bins of a full
        packet.
      - minor
-     - The staircase is to be repeated with the other fifteen columns at full scale, reporting the
-       worse figure, and VSH and the fat zero rebudgeted for 5 pC at ss_cold.
-     - pending
+     - The staircase runs a second pass with the other fifteen columns at full scale through their
+       own cells and conveyors, and reports the worse figure. At tt that pass takes OB to 0.27 V and
+       moves VSH by 48 mV; VSH and the fat zero are still to be rebudgeted for 5 pC at ss_cold.
+     - ``staircase`` bench (``nonlin_loaded_pct``, ``ob_min_v``); the rebudget is pending
    * - 19
      - The clock was made inside the Icarus wrapper, so every sequencer edge reached the analog side
        at the next time point. The phi3 window came out 248 or 258 ns at random, and the fat zero's

@@ -36,7 +36,7 @@ specification's. Rows that are not met, or not run, are listed with their reason
 | function_typical, function | error at most 8 % FS | no figure: every whole run stopped with "timestep too small" before its judged bins; the last attempt at tt (trapezoidal integration with KLU, before the edge marker was mended) stopped after 33 CPU-minutes, and no whole run of this state has finished | none | sign-off, whole |
 | dynamic_range | at least 40 dB | no figure (whole run); the output-noise term alone is 0.53 to 0.62 mV | none | sign-off, whole |
 | phi3_spread (own row) | at most 0.1 ns | no figure (whole run) | none | sign-off, whole |
-| nonlinearity | at most 2 % FS | 2.60 % at tt, missed, in a run under trapezoidal integration with KLU before the edge marker was mended; the smallest step (9.3 nA) read 57 % of the 1 uA gain | tt | `make staircase` |
+| nonlinearity | at most 2 % FS | 0.22 % at tt, the worse of 0.22 % with columns 1 to 15 idle and 0.16 % with them at full scale; the smallest step (9.3 nA) reads 94.9 % and 93.8 % of the 1 uA gain | tt | `make staircase` |
 | cte | at least 99.3 % a stage | 99.78 % (ss_cold) to 99.82 % (sf_cold); the fs_hot run stops with "timestep too small" | four | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.40 % over the 16 samples that finished in a run cut short; sample 4 stops with "timestep too small" | tt, mismatch | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
@@ -46,6 +46,19 @@ specification's. Rows that are not met, or not run, are listed with their reason
 | template_memory | 0 bit errors | 0 at every corner | all five | `signoff sim`, memory |
 | power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
 | model rows, sequencer rows | | not built yet | | |
+
+The staircase's largest deviation, +0.22 % FS at the 518 nA level with the columns idle, comes from
+the 1 uA level reading 0.6 % low against the middle levels. In the floor bin after the 1 uA bin the
+conveyor's COL is still 5.6 mV below its settled level, and 2.3 fC (0.9 % FS) more than the floor
+charge reaches the bucket; pairing each rise with its fall halves that into the 1 uA step. The take
+charge also exceeds the static column current times 250 ns by 0.04 fC at 19 nA to 0.35 fC at
+518 nA. The 100 MOhm at the input pin takes 4.3 nA of the 10 nA floor and 0.34 nA (3.6 %) of the
+smallest step, but at most 0.06 % FS of the deviation; the transfer from A16 to OB adds 0.04 % FS
+and a further 1.3 % of the smallest step, and the follower and differencer add less than 0.01 % FS.
+The fat zero is the same in every packet and leaves no trace in the steps. With columns 1 to 15 at
+full scale, A16 sits at 1.9 V instead of 2.8 V after the take, OB at 0.33 V instead of 1.23 V
+(0.27 V under the 1 uA level), VSH rises by 48 mV, and the smallest step loses a further 2 % in the
+conveyor. These figures come from a copy of the deck at tt with probes on column 16's conveyor.
 
 The output-noise estimate of the whole bench (`noise::estimate`, a `.noise` simulation of the
 follower and differencer in their read and reset states plus the line's transfer noise from the
@@ -164,7 +177,7 @@ the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro
 |---|---|---|
 | whole | `scripts/whole.tcl`: the macro with the template of `tests/cases/whole.case`, zero bins after the warm-up, a three-bin event, its pass, and zero bins after it; then a `.noise` deck of the output path | `error_pct`, the largest output error from bin 18 on after one gain fit, in % of full scale; `dr_db`, full scale over the largest zero-bin output plus the rms noise (`residual_mv`, `noise_est_mv`); `phi3_spread_ns`; bucket, IIN, COL and OUT extremes |
 | power | the macro with every bit set at full scale, the line clear and bin 0 | `avg_uw` at the 1 kHz bin rate from bin 0 and its held ticks, with the sequencer logic's estimate (`logic_est_uw`); `testbin_uw` beside it |
-| staircase | channels, column 16, the line and the differencer | `nonlin_pct`, 8 levels from 10 nA to 1 uA on a 10 nA floor; `gain_low_pct`, the gain of the smallest step against that of the largest |
+| staircase | channels, column 16, the other fifteen columns with their conveyors, the line and the differencer; the staircase runs with those columns idle and again with them at full scale | `nonlin_pct`, the worse of the two passes (`nonlin_unloaded_pct`, `nonlin_loaded_pct`), 8 levels from 10 nA to 1 uA on a 10 nA floor; `gain_low_pct`, the lower of the two passes' gain of the smallest step against that of the largest |
 | cte | four stages with their conveyors, the fat zero and the output bucket | `cte_pct`, the lower of a 0.25 pC increment and a 5 pC packet |
 | tap | channels, one column, its conveyor and two stages, 30 mismatch samples | `gain`, the output-bucket step for one full-scale bin |
 | trim | `scripts/trim.tcl`: tap path with the differencer; a successive-approximation search at 27 C and 3.3 V in one transient, then a check at the corner's supply and temperature | `gain_err_pct` |
