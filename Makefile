@@ -88,7 +88,7 @@ convergence: convergence-line convergence-whole
 convergence-line: rtl
 	@mkdir -p doc/results
 	@status=0; \
-	{ echo "# Convergence of the sign-off's simulator options, schematic, tt (make convergence-line)"; \
+	{ echo "# Convergence of the tap and cte benches' simulator options, schematic, tt (make convergence-line)"; \
 	  echo "# A figure passes when it moves by less than a tenth of its margin."; } > doc/results/convergence.txt; \
 	tclsh scripts/convergence.tcl tap - gain 1.3e-3 >> doc/results/convergence.txt 2>$(BUILD)/convergence_tap.log || status=1; \
 	tclsh scripts/convergence.tcl cte "tclsh scripts/measure.tcl cte" cte_pct 0.3 \

@@ -29,7 +29,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
    * - KLU stopped with a singular matrix
      - The silicided link resistor in the channel mirror has an internal node that KLU pivots on
        badly.
-     - The benches stay on the default sparse solver.
+     - The benches stay on the default sparse solver. The whole deck alone uses KLU, which gave the
+       same time points and iterations as the sparse solver over the first 30 us of the macro.
    * - A1 collected a drifting pedestal
      - B1 has no input. Left floating it crept up a few mV every bin and fed A1 through its
        tetrode.
@@ -66,12 +67,19 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        budget, and the boost adds about 0.48 VDD.
      - Not fixed yet. A transfer-gate high level 0.15 to 0.2 V below VGG restores the margin
        (3.09 V at the typical corner with VGG at 2.25 V).
-   * - Whole-macro benches take over half an hour of CPU a run (open)
-     - Every output edge of the sequencer costs about a hundred time points through the shifters,
-       drivers and plate loads, and each point evaluates about 1,830 PSP devices. Under gear with
-       the sparse solver an iteration of the whole macro took 14 to 20 ms, under KLU about 8 ms.
-     - Every macro bench now runs in CI, and ``make run-times`` prints its CPU time. The KLU
-       solver is not used, see the row on KLU below.
+   * - The whole bench needed 50 to 70 CPU-minutes at tt and was cut at its 60-minute limit
+     - A 30 us profile of the whole deck under the sign-off's set (gear, reltol 1e-4, sparse
+       solver) took 37,509 iterations over 11,203 accepted time points, and 72 % of the time went
+       into loading the PSP devices. Every clock edge carried three marker corners at about 17 time
+       points each, though two thirds of the edges move no output. Each edge that moves an output
+       still costs 100 to 180 points through the level shifters' latch flips and the conveyors'
+       steering inverters, where the steps shrink to 10 to 30 ps.
+     - The marker has corners only at the edges that move an output, and ``tests/marker.test``
+       checks them against the sequencer's own edges in Icarus. The whole deck runs at reltol
+       1e-3 with the KLU solver, which cut the profile to 17,631 iterations at the same bucket
+       voltages within 0.08 mV. Its convergence record is ``doc/results/convergence_whole.txt``.
+       The tt run then took 41.6 CPU-minutes on a machine running other simulations on every
+       core, still more than the 30 minutes aimed at.
    * - ngspice crashed when a transient ended exactly on a bin boundary
      - The co-simulation's last event fell on the stop time.
      - Transients stop between bin boundaries.
@@ -137,8 +145,9 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        stopped with ``timestep too small``, and ngspice has no noise analysis under KLU. In one
        staircase case at tt the same deck passed the failing point under either gear or the sparse
        solver.
-     - The sign-off runs gear with the sparse solver. The output-noise deck still drops ``klu``
-       from its copy of the header if the options ever carry it.
+     - The sign-off runs gear with the sparse solver, and only the whole deck adds KLU, under gear.
+       The output-noise deck still drops ``klu`` from its copy of the header if the options ever
+       carry it.
    * - VALID marked bin 17, whose difference still carried the start-up
      - The first whole packets reach the output in bins 15 and 16, and in the first finished
        whole run bin 17 sat 16 % of full scale off the fitted line while every later bin was within

@@ -109,12 +109,14 @@ make test
 | `make rtl` | builds the sequencer as a Verilator library for ngspice's d_cosim (`build/rtl/sequencer.so`) |
 | `make staircase`, `make power` | one macro bench at the typical corner |
 | `make trim` | the trim sweep at the typical corner (kept out of `make test`, see below) |
-| `make convergence` | the convergence record of the sign-off's simulator options, in `doc/results/convergence.txt` |
+| `make convergence` | the convergence records of the benches' simulator options, in `doc/results/convergence.txt` (tap, cte) and `doc/results/convergence_whole.txt` |
 | `make mismatch` | the differencer's zero-input output over 30 mismatch samples, in `doc/results/diff_offset.txt` |
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
 
-The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench, and no
-deck sets its own.
+The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench. Two
+decks set their own beside a comment that names their convergence record: the whole bench runs at
+reltol 1e-3 with the KLU solver for its run time, and the cte bench at reltol 1e-5 because its
+small increment needs it.
 
 ## Pins
 
