@@ -150,20 +150,23 @@ on the pending list in ``signoff/pending``.
      - The macro decks and the trim script set looser tolerances after the sign-off's, and the later
        line won. 100 pA over a bin is 0.4 pC against a 0.25 pC full-scale bin.
      - serious
-     - No deck or script sets options. The sign-off's set (gear, reltol 1e-4, sparse solver) serves
-       every bench, and a convergence run of the tap and cte benches at a decade tighter reltol and
-       at half the step cap records how far their figures move.
-     - ``make convergence``, recorded in ``doc/results/convergence.txt``
+     - The sign-off's set (gear, reltol 1e-4, sparse solver) serves every bench. Two decks set their
+       own beside their convergence record: the whole deck runs at reltol 1e-3 with KLU for its run
+       time, and the cte deck at reltol 1e-5. Each record reruns its bench at a decade tighter
+       reltol and at half the step cap.
+     - ``make convergence``, recorded in ``doc/results/convergence.txt`` (tap, cte) and
+       ``doc/results/convergence_whole.txt``
    * - 21
      - A whole-macro run took over an hour of CPU and stopped with ``timestep too small`` 6 ns after a
        bin edge.
      - serious
      - The sequencer's outputs come 12 ns after the clock, longer than the 10 ns step cap, so the
        co-simulation never cuts an accepted step short. The output bridges are d_to_real and
-       real_to_v pairs, because ngspice's dac_bridge stopped runs at the start of its ramps. The
-       bias pins are fed by sources with a real reference's compliance. Every macro bench runs in
-       CI. The run time and the remaining stops are open (see the pending list).
-     - CPU times printed by ``make run-times`` in CI
+       real_to_v pairs, and the edge marker puts corners only at the edges that move an output.
+       The bias pins are fed by sources with a real reference's compliance. The whole deck runs at
+       its own reltol of 1e-3 with KLU. Every macro bench runs in CI. The whole run now ends at tt
+       in 41.6 CPU-minutes, still above the 30 aimed at (pending as ``macro_run_time``).
+     - ``whole`` bench at every corner; CPU times printed by ``make run-times`` in CI
    * - 22
      - dynamic_range was judged on a residual bench whose zero bins follow a line that never carried
        signal, beside a noise formula at 27 C.
