@@ -406,7 +406,7 @@ proc measure::expand_case {case} {
         lappend inputs $schedule
     }
     set expanded [dict create template [dict get $case template] bins $bins inputs $inputs]
-    foreach key {valid_from zero_bins} {
+    foreach key {valid_from zero_bins write_edge} {
         if {[dict exists $case $key]} {
             dict set expanded $key [dict get $case $key]
         }

@@ -21,8 +21,11 @@ proc stimulus::bin_start {bin} {
 }
 
 # Piecewise-linear points for a list of (time, value) steps
-proc stimulus::pwl {steps} {
+proc stimulus::pwl {steps {rise {}}} {
     variable edge
+    if {$rise eq {}} {
+        set rise $edge
+    }
     set points [list 0 [lindex $steps 0 1]]
     set last [lindex $steps 0 1]
     foreach step [lrange $steps 1 end] {
@@ -30,7 +33,7 @@ proc stimulus::pwl {steps} {
         if {$value == $last} {
             continue
         }
-        lappend points [format %.6g [expr {$time - $edge}]] $last [format %.6g $time] $value
+        lappend points [format %.6g [expr {$time - $rise}]] $last [format %.6g $time] $value
         set last $value
     }
     return $points
@@ -73,13 +76,18 @@ proc stimulus::inputs {case} {
 proc stimulus::writes {case} {
     variable writeStart
     variable writeSpacing
+    variable edge
+    set rise $edge
+    if {[dict exists $case write_edge]} {
+        set rise [dict get $case write_edge]
+    }
     set template [dict get $case template]
     set columns [string length [lindex $template 0]]
     set text "* Template writes (a 1 is BL high, BLB low)\n"
     for {set row 0} {$row < [llength $template]} {incr row} {
         set start [expr {$writeStart + $row * $writeSpacing}]
         set steps [list {0 0} [list [expr {$start + 100e-9}] 1] [list [expr {$start + 500e-9}] 0]]
-        append text [format_pwl "vwl[expr {$row + 1}]" "wld[expr {$row + 1}]" 0 [scale [pwl $steps]]]
+        append text [format_pwl "vwl[expr {$row + 1}]" "wld[expr {$row + 1}]" 0 [scale [pwl $steps $rise]]]
     }
     for {set column 0} {$column < $columns} {incr column} {
         set steps {}
@@ -88,7 +96,7 @@ proc stimulus::writes {case} {
             set bit [string index [lindex $template $row] $column]
             lappend steps [list [expr {max($start, 0.0)}] $bit]
         }
-        set points [pwl $steps]
+        set points [pwl $steps $rise]
         set inverse {}
         foreach {time value} $points {
             lappend inverse $time [expr {1 - $value}]
