@@ -130,7 +130,22 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        makes ngspice cross each ramp in steps of about 0.1 ns. In copies of the staircase under
        trapezoidal integration with KLU the runs at ff_hot and ss_cold that had stopped at 60 and
        85 us then ran to their end. A tap sample
-       still stops during the template writes (pending).
+       still stopped during the template writes, for the cause in the row on the word-line ramp.
+   * - ``Timestep too small`` in the tap bench during the template writes, in sample 4 of 30 at tt
+       and in 7 of 150 seeds, each within 8 ns of a word-line rise
+     - The word line rose in 20 ns, so each cell flipped 8 ns up the ramp, at about 1.35 V, where
+       the solver had grown its step to 0.5 to 1.4 ns. The latch then regenerates within one step.
+       Newton's guesses on its two nodes cycled and jumped by kilovolts, through the bit-line pair
+       and the cell's steering node, and the kit's PSP model, which has no voltage limiting, took
+       the log of a negative number in a neighbouring cell's load pMOS. Every smaller step restarted
+       from that NaN. The node that ngspice names (VGG, PHI1D, TG1D) is only the first in its list
+       to fail the check. With the array's estimated wire loads added to the bench's lines, 8 of
+       41 seeds stopped.
+     - The host drives the word and bit lines like a small logic cell, with 1 ns edges through
+       2 kOhm (``write_edge`` in the tap case). Each cell then flips 0.65 ns into the ramp, at
+       2.1 V, and the ramp's corners hold the solver's steps there to 0.2 ns or less. Over seeds
+       31 to 130, where the 20 ns ramp had stopped 5 runs, none stopped, and samples 1 and 2 kept
+       their gain to six digits. The other cases keep 20 ns edges.
    * - The KLU solver failed runs that the sparse solver passes
      - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
        its operating point failed at sf_cold, six of thirty tap samples and three staircase corners
