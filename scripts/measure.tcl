@@ -452,7 +452,7 @@ proc measure::expand_case {case} {
         lappend inputs $schedule
     }
     set expanded [dict create template [dict get $case template] bins $bins inputs $inputs]
-    foreach key {valid_from zero_bins load_from load_level} {
+    foreach key {valid_from zero_bins load_from load_level write_edge} {
         if {[dict exists $case $key]} {
             dict set expanded $key [dict get $case $key]
         }
