@@ -25,20 +25,20 @@ inputs, and its correlated double sampling cancels what every packet collects al
 ## Results
 
 Every figure below comes from transistor schematics with estimated wire loads (no block is drawn
-yet), run with the sign-off's options (gear, reltol 1e-4, sparse solver) one bench and corner at a
-time (`signoff sim`) in the state that this table describes, unless the row says otherwise. A full
-sign-off run of this state did not finish before the table was written. The limits are the
-specification's. Rows that are not met, or not run, are listed with their reasons in
-`signoff/pending`, which CI prints.
+yet), run one bench and corner at a time (`signoff sim`) in the state that this table describes,
+unless the row says otherwise. The benches run under the sign-off's options (gear, reltol 1e-4,
+sparse solver) except the whole bench (its own reltol of 1e-3 with KLU) and the cte bench (its own
+reltol of 1e-5), each beside its convergence record. The limits are the specification's. Rows that
+are not met, or not run, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_typical, function | error at most 8 % FS | no figure: every whole run stopped with "timestep too small" before its judged bins; the last attempt at tt (trapezoidal integration with KLU, before the edge marker was mended) stopped after 33 CPU-minutes, and no whole run of this state has finished | none | sign-off, whole |
-| dynamic_range | at least 40 dB | no figure (whole run); the output-noise term alone is 0.53 to 0.62 mV | none | sign-off, whole |
-| phi3_spread (own row) | at most 0.1 ns | no figure (whole run) | none | sign-off, whole |
-| nonlinearity | at most 2 % FS | 0.22 % at tt, the worse of 0.22 % with columns 1 to 15 idle and 0.16 % with them at full scale; the smallest step (9.3 nA) reads 94.9 % and 93.8 % of the 1 uA gain | tt | `make staircase` |
+| function_typical, function | error at most 8 % FS | 0.74 % at tt, 1.13 % (ss_cold), 0.43 % (ff_hot), 0.57 % (sf_cold), 1.06 % (fs_hot) | all five | `signoff sim`, whole |
+| dynamic_range | at least 40 dB | 39.96 dB at tt (residual 0.65 mV, noise 0.56 mV), 36.39 dB at ss_cold (residual 1.15 mV), 42.53 dB at ff_hot, 40.98 dB at sf_cold, 39.24 dB at fs_hot (residual 0.70 mV); missed at tt, ss_cold and fs_hot | all five | `signoff sim`, whole |
+| phi3_spread (own row) | at most 0.1 ns | 0.100 ns at tt and sf_cold, 0.04 ns at ss_cold, 0.08 ns at ff_hot, 0.09 ns at fs_hot; every pulse 249.90 to 250.00 ns | all five | `signoff sim`, whole |
+| nonlinearity | at most 2 % FS | 0.22 % at tt, the worse of 0.22 % with columns 1 to 15 idle and 0.16 % with them at full scale; the smallest step (9.3 nA) reads 94.9 % and 93.8 % of the 1 uA gain; run before the edge marker lost its idle corners | tt | `make staircase` |
 | cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
-| tap_sigma | sigma/mean at most 4 % | 1.40 % over the 16 samples that finished in a run cut short; sample 4 stops with "timestep too small" | tt, mismatch | `signoff sim`, tap |
+| tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
 | ota_phase_margin | at least 55 degrees | 80.1 (sf_cold) to 81.3 degrees (fs_hot) | all five | `signoff sim`, ota |
 | conveyor_phase_margin | at least 45 degrees | 49.6 (ff_hot) to 54.4 degrees (ss_cold), the bleed-only case the worst | all five | `signoff sim`, conveyor |
@@ -46,6 +46,16 @@ specification's. Rows that are not met, or not run, are listed with their reason
 | template_memory | 0 bit errors | 0 at every corner | all five | `signoff sim`, memory |
 | power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
 | model rows, sequencer rows | | not built yet | | |
+
+The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and
+its pass through the line, and two zero bins after it. Its runs at the five corners took 43 to 52
+minutes of wall time each with every core of the machine busy (2499 CPU-seconds of analysis at
+tt). The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
+(ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners because the zero-bin residual
+grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and 0.65 mV in bin 39
+at tt), and its cause has not been found yet. The phi3 pulse widths at the pin move by up to
+0.1 ns from bin to bin, which is the resolution of the pin waveform at the bench's reltol of 1e-3;
+the fat zero's 4 uA moves a packet by 0.4 fC (0.16 % of full scale) over 0.1 ns.
 
 The staircase's largest deviation, +0.22 % FS at the 518 nA level with the columns idle, comes from
 the 1 uA level reading 0.6 % low against the middle levels. In the floor bin after the 1 uA bin the
@@ -70,11 +80,13 @@ The differencer's zero-input output over 30 mismatch samples at tt (`make mismat
 `doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
 and a range of -0.101 to 0.184 mV.
 
-The convergence record of the sign-off's options (`make convergence`, `doc/results/convergence.txt`,
-tap and cte at tt): the tap gain moved by 3.6 uV at a decade tighter reltol and at half the step cap,
-against 0.13 mV allowed. The cte figure, 99.789 % under the sign-off's set, read 99.723 % at a decade
-tighter reltol and 99.757 % at half the step cap. Its move of 0.066 % is more than the 0.045 %
-allowed, so the set is not shown converged for the cte row (see the pending list).
+The convergence records (`make convergence`, tt): in `doc/results/convergence.txt` the tap gain
+moved by 2.6 uV at a decade tighter reltol and at half the step cap, against 0.13 mV allowed, and
+the cte figure at the cte bench's own reltol of 1e-5 moved by 0.0055 %, against 0.03 % allowed. At
+the sign-off's reltol of 1e-4 the cte figure had read 0.066 % higher. The whole bench's record in
+`doc/results/convergence_whole.txt` is incomplete: its copy at half the step cap stopped with
+"timestep too small" 4 ns after a phi3 edge, and its copy at the sign-off's reltol had not finished
+(see the pending list).
 
 The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
 the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
