@@ -54,7 +54,8 @@ tt). The function error is taken over bins 18 to 39 against a gain fit, and full
 (ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners because the zero-bin residual
 grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and 0.65 mV in bin 39
 at tt), and its cause has not been found yet. The phi3 pulse widths at the pin move by up to
-0.1 ns from bin to bin, which is the resolution of the pin waveform at the bench's reltol of 1e-3;
+0.1 ns from bin to bin, which is the resolution of the pin waveform at the bench's reltol of 1e-3
+(0.03 ns at the sign-off's reltol of 1e-4);
 the fat zero's 4 uA moves a packet by 0.4 fC (0.16 % of full scale) over 0.1 ns.
 
 The staircase's largest deviation, +0.22 % FS at the 518 nA level with the columns idle, comes from
@@ -84,9 +85,10 @@ The convergence records (`make convergence`, tt): in `doc/results/convergence.tx
 moved by 2.6 uV at a decade tighter reltol and at half the step cap, against 0.13 mV allowed, and
 the cte figure at the cte bench's own reltol of 1e-5 moved by 0.0055 %, against 0.03 % allowed. At
 the sign-off's reltol of 1e-4 the cte figure had read 0.066 % higher. The whole bench's record in
-`doc/results/convergence_whole.txt` is incomplete: its copy at half the step cap stopped with
-"timestep too small" 4 ns after a phi3 edge, and its copy at the sign-off's reltol had not finished
-(see the pending list).
+`doc/results/convergence_whole.txt` is incomplete. At the sign-off's reltol of 1e-4 (86 CPU-minutes)
+the function error moved by 0.055 % FS and the zero-bin residual by 0.050 mV, inside a tenth of
+their margins, but the phi3 spread read 0.03 ns instead of 0.10 ns. The copy at half the step cap
+stopped with "timestep too small" 4 ns after a phi3 edge (see the pending list).
 
 The level-shifter design check (`signoff sim signoff/correlator.toml shifter --corner C` at each of
 the five corners, which `signoff run` does not run because no row reads it) gave a full swing and at
