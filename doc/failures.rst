@@ -82,9 +82,10 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        core, still more than the 30 minutes aimed at.
    * - ``Timestep too small`` at 24.15 us in the whole bench's copy at half the step cap (open)
      - The copy of the whole deck with a 5 ns cap stopped 4.4 ns after the phi3 edge of bin 0,
-       where the phi3 level shifter and the conveyors' steering inverters flip. The same deck with
-       its 10 ns cap runs to its end at all five corners. The cause is not found yet; the other
-       stops of this kind came from a latch flipping inside one step.
+       where the phi3 level shifter and the conveyors' steering inverters flip. A copy with the
+       sparse solver stopped at the same time, and a copy at reltol 1e-4 with the same cap ran past
+       it. The deck with its 10 ns cap runs to its end at all five corners. The cause is not found
+       yet; the other stops of this kind came from a latch flipping inside one step.
      - Not fixed yet, so the whole bench's convergence record is incomplete (pending).
    * - ngspice crashed when a transient ended exactly on a bin boundary
      - The co-simulation's last event fell on the stop time.
