@@ -112,5 +112,6 @@ end
 echo "vcol_0_v = $&vcol_zero"
 echo "vcol_10n_v = $&vcol_low"
 echo "vcol_1u_v = $&vcol_high"
+rusage time
 .endc
 .end

@@ -246,5 +246,6 @@ if (small_base > 0) & (small_far > 0) & (small_near > 0) & (large_base > 0) & (l
 end
 echo "bucket_min_v = $&bucket_min"
 echo "bucket_max_v = $&bucket_max"
+rusage time
 .endc
 .end

@@ -61,5 +61,6 @@ if zero_out_v > -1e5
   echo "previous_bin_mv = $&previous_bin_mv"
   echo "zero_out_mv = $&zero_out_mv"
 end
+rusage time
 .endc
 .end

@@ -80,5 +80,6 @@ if vecmin(margins) > 0
 end
 echo "vsink_rest_v = $&vsink_rest"
 echo "vsink_take_v = $&vsink_take"
+rusage time
 .endc
 .end

@@ -275,5 +275,6 @@ if length(time) >= 2861
 else
   echo "memory: transient stopped early, no figure printed"
 end
+rusage time
 .endc
 .end

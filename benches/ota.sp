@@ -134,5 +134,6 @@ end
 if $missing = 0
   echo "pm_deg = $worst"
 end
+rusage time
 .endc
 .end

@@ -85,5 +85,6 @@ let out_low = vecmin(v(out)[settled,last])
 let out_high = vecmax(v(out)[settled,last])
 echo "out_min_v = $&out_low"
 echo "out_max_v = $&out_high"
+rusage time
 .endc
 .end

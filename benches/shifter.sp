@@ -104,5 +104,6 @@ end
 echo "swing_min_pct = $&swing_worst"
 echo "delay_max_ns = $&delay_worst"
 echo "line_delay_max_ns = $&line_worst"
+rusage time
 .endc
 .end

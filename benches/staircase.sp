@@ -165,5 +165,6 @@ echo "a16_min_v = $&a16_low"
 echo "ob_min_v = $&ob_low"
 echo "out_min_v = $&out_low"
 echo "out_max_v = $&out_high"
+rusage time
 .endc
 .end

@@ -22,5 +22,6 @@ let gain = v(ob)[zero_index] - v(ob)[full_index]
 let zero_level = v(ob)[zero_index]
 echo "ob_zero_v = $&zero_level"
 echo "gain = $&gain"
+rusage time
 .endc
 .end
