@@ -36,7 +36,7 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | function_typical, function | error at most 8 % FS | 0.74 % at tt, 1.13 % (ss_cold), 0.43 % (ff_hot), 0.57 % (sf_cold), 1.06 % (fs_hot) | all five | `signoff sim`, whole |
 | dynamic_range | at least 40 dB | 39.96 dB at tt (residual 0.65 mV, noise 0.56 mV), 36.39 dB at ss_cold (residual 1.15 mV), 42.53 dB at ff_hot, 40.98 dB at sf_cold, 39.24 dB at fs_hot (residual 0.70 mV); missed at tt, ss_cold and fs_hot | all five | `signoff sim`, whole |
 | phi3_spread (own row) | at most 0.1 ns | 0.100 ns at tt and sf_cold, 0.04 ns at ss_cold, 0.08 ns at ff_hot, 0.09 ns at fs_hot; every pulse 249.90 to 250.00 ns | all five | `signoff sim`, whole |
-| nonlinearity | at most 2 % FS | 0.22 % at tt, the worse of 0.22 % with columns 1 to 15 idle and 0.16 % with them at full scale; the smallest step (9.3 nA) reads 94.9 % and 93.8 % of the 1 uA gain; run before the edge marker lost its idle corners | tt | `make staircase` |
+| nonlinearity | at most 2 % FS | 0.22 % at tt, 0.27 % at sf_cold, 0.16 % at fs_hot, each the worse of the pass with columns 1 to 15 idle and the pass with them at full scale (0.15 %, 0.26 %, 0.09 %); the smallest step (9.3 nA) reads 93.7 to 95.7 % of the 1 uA gain; ss_cold and ff_hot stopped during the template writes on 20 ns word-line edges, since mended | tt, sf_cold, fs_hot | sign-off run of this state in CI |
 | cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
@@ -48,9 +48,8 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | model rows, sequencer rows | | not built yet | | |
 
 The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and
-its pass through the line, and two zero bins after it. Its runs at the five corners took 43 to 52
-minutes of wall time each with every core of the machine busy (2499 CPU-seconds of analysis at
-tt). The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
+its pass through the line, and two zero bins after it. In a sign-off run of this state on a clean clone its
+tt run took 2248 CPU-seconds of analysis, and the whole sign-off run took 59 minutes on 8 cores. The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
 (ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners. At tt and fs_hot the zero-bin
 residual grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and 0.65 mV
 in bin 39 at tt), and at ss_cold bin 18, the first judged bin, still carries 1.15 mV of the
@@ -59,7 +58,7 @@ start-up. Neither cause has been found yet. The phi3 pulse widths at the pin mov
 (0.03 ns at the sign-off's reltol of 1e-4);
 the fat zero's 4 uA moves a packet by 0.4 fC (0.16 % of full scale) over 0.1 ns.
 
-The staircase's largest deviation, +0.22 % FS at the 518 nA level with the columns idle, comes from
+The staircase's largest deviation at tt, +0.22 % FS at the 518 nA level with the columns idle, comes from
 the 1 uA level reading 0.6 % low against the middle levels. In the floor bin after the 1 uA bin the
 conveyor's COL is still 5.6 mV below its settled level, and 2.3 fC (0.9 % FS) more than the floor
 charge reaches the bucket; pairing each rise with its fall halves that into the 1 uA step. The take
