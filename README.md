@@ -51,9 +51,9 @@ The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of t
 pass through the line, and two zero bins after it. In a sign-off run of this state on a clean clone
 its tt run took 2248 CPU-seconds of analysis, and the whole sign-off run took 59 minutes on 8 cores.
 The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
-(ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners. At tt and fs_hot the zero-
-bin residual grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and 0.65
-mV in bin 39 at tt), and at ss_cold bin 18, the first judged bin, still carries 1.15 mV of the
+(ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners. At tt and fs_hot the
+zero-bin residual grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and
+0.65 mV in bin 39 at tt), and at ss_cold bin 18, the first judged bin, still carries 1.15 mV of the
 start-up. Neither cause has been found yet. The phi3 pulse widths at the pin move by up to 0.1 ns
 from bin to bin, which is the resolution of the pin waveform at the bench's reltol of 1e-3 (0.03 ns
 at the sign-off's reltol of 1e-4); the fat zero's 4 uA moves a packet by 0.4 fC (0.16 % of full
