@@ -161,8 +161,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        2.1 V, and the ramp's corners hold the solver's steps there to 0.2 ns or less. Over seeds
        31 to 130, where the 20 ns ramp had stopped 5 runs, none stopped, and samples 1 and 2 kept
        their gain to six digits. The staircase, whose ss_cold and ff_hot runs stopped in the same
-       way at 5.59 and 8.59 us, now writes with 1 ns edges too, and copies of both corners ran
-       through the writes to 12 us. The whole, power and trim cases keep 20 ns edges.
+       way at 5.59 and 8.59 us, now writes with 1 ns edges too, and both corners then ran to their
+       end (0.40 % and 0.11 % of full scale). The whole, power and trim cases keep 20 ns edges.
    * - The KLU solver failed runs that the sparse solver passes
      - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
        its operating point failed at sf_cold, six of thirty tap samples and three staircase corners

@@ -36,7 +36,7 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | function_typical, function | error at most 8 % FS | 0.74 % at tt, 1.13 % (ss_cold), 0.43 % (ff_hot), 0.57 % (sf_cold), 1.06 % (fs_hot) | all five | `signoff sim`, whole |
 | dynamic_range | at least 40 dB | 39.96 dB at tt (residual 0.65 mV, noise 0.56 mV), 36.39 dB at ss_cold (residual 1.15 mV), 42.53 dB at ff_hot, 40.98 dB at sf_cold, 39.24 dB at fs_hot (residual 0.70 mV); missed at tt, ss_cold and fs_hot | all five | `signoff sim`, whole |
 | phi3_spread (own row) | at most 0.1 ns | 0.100 ns at tt and sf_cold, 0.04 ns at ss_cold, 0.08 ns at ff_hot, 0.09 ns at fs_hot; every pulse 249.90 to 250.00 ns | all five | `signoff sim`, whole |
-| nonlinearity | at most 2 % FS | 0.22 % at tt, 0.40 % at ss_cold, 0.11 % at ff_hot, 0.27 % at sf_cold, 0.16 % at fs_hot, each the worse of the pass with columns 1 to 15 idle and the pass with them at full scale; the smallest step (9.3 nA) reads 93.7 to 95.7 % of the 1 uA gain at tt, sf_cold and fs_hot | all five | tt, sf_cold, fs_hot from the clean-clone sign-off run; ss_cold and ff_hot from `signoff sim` after the template writes got 1 ns edges |
+| nonlinearity | at most 2 % FS | 0.22 % at tt, 0.40 % at ss_cold, 0.11 % at ff_hot, 0.27 % at sf_cold, 0.16 % at fs_hot, each the worse of the pass with columns 1 to 15 idle and the pass with them at full scale; the smallest step (9.3 nA) reads 93.0 to 102.9 % of the 1 uA gain | all five | tt, sf_cold, fs_hot from the clean-clone sign-off run; ss_cold and ff_hot from `signoff sim` after the template writes got 1 ns edges |
 | cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
