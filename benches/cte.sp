@@ -186,7 +186,7 @@ Xstage4 B4 A4 OB P1 P2 T1 T2 VSH 0 bbd_stage
 Xout OB P2 T1 VSH VDD 0 bbd_out
 
 .ic v(A1)=0.5 v(B2)=0.5 v(A2)=0.5 v(B3)=0.5 v(A3)=0.5 v(B4)=0.5 v(A4)=0.5 v(OB)=0.5
-.save v(A1) v(B2) v(A2) v(B3) v(A3) v(B4) v(A4) v(OB)
+.save v(A1) v(B2) v(A2) v(B3) v(A3) v(B4) v(A4) v(OB) v(VDD)
 
 .control
 echo "cte: clear, 6 settling bins, then the increments to bin 15"
@@ -227,6 +227,7 @@ let highs[6] = vecmax(v(A4))
 let highs[7] = vecmax(v(OB))
 let bucket_min = vecmin(lows)
 let bucket_max = vecmax(highs)
+let supply = v(VDD)[length(time) - 1]
 
 * write the levels only if every read ran
 if (small_base > 0) & (small_far > 0) & (small_near > 0) & (large_base > 0) & (large_far > 0) & (large_near > 0)
@@ -237,6 +238,9 @@ if (small_base > 0) & (small_far > 0) & (small_near > 0) & (large_base > 0) & (l
   echo "large_far $&large_far" >> cte.dat
   echo "large_near $&large_near" >> cte.dat
   echo "stages 3" >> cte.dat
+  echo "bucket_min $&bucket_min" >> cte.dat
+  echo "bucket_max $&bucket_max" >> cte.dat
+  echo "supply $&supply" >> cte.dat
   echo "small_base_v = $&small_base"
   echo "small_far_v = $&small_far"
   echo "small_near_v = $&small_near"

@@ -180,9 +180,10 @@ on the pending list in ``signoff/pending``.
      - The input pin sits at the unit's VGS, so the bench's 100 MOhm source takes 3 to 7 nA of a
        10 nA input.
      - serious
-     - Not fixed yet. The staircase prints the gain of its 10 nA step against that of its 1 uA step
-       (``gain_low_pct``) at every corner.
-     - ``staircase`` bench; pending as ``input_floor``
+     - The pin table states 1 GOhm as the least source resistance, and every bench drives its
+       inputs from it. The staircase's smallest step (10 to 19.3 nA a channel) then read 97.2 % of
+       the 1 uA gain at ff_hot, where 100 MOhm had given 93.0 %.
+     - ``staircase`` bench, own row ``small_step_gain`` (95 to 105 %) at every corner
    * - 24
      - The conveyor's margin was not taken at zero column current, and the column wire differed from
        bench to bench (25 to 200 fF).

@@ -108,6 +108,23 @@ proc measure::cte {values} {
     return [list cte_pct $low cte_small_pct [dict get $worst small] cte_large_pct [dict get $worst large]]
 }
 
+# Bucket headroom to the nearer rail, from the extremes over every bucket
+proc measure::headroom {values} {
+    require $values {bucket_min bucket_max supply}
+    set low [dict get $values bucket_min]
+    set high [dict get $values bucket_max]
+    set supply [dict get $values supply]
+    if {$supply <= 0.0} {
+        error "supply must be positive"
+    }
+    if {$low > $high} {
+        error "bucket minimum above its maximum"
+    }
+    set below [expr {$low}]
+    set above [expr {$supply - $high}]
+    return [list bucket_headroom_v [expr {min($below, $above)}] headroom_low_v $below headroom_high_v $above]
+}
+
 # Average power at the production bin rate from one test bin, with the logic estimate added
 proc measure::power {values} {
     variable tick
@@ -328,6 +345,7 @@ proc measure::staircase_passes {case} {
 }
 
 # Nonlinearity and smallest-step gain of each pass, with the worse of the two passes
+# The worse smallest-step gain is the one farther from 100 %, on either side.
 proc measure::staircase {case rows} {
     set passes [staircase_passes $case]
     set figures [dict create]
@@ -344,7 +362,11 @@ proc measure::staircase {case rows} {
         dict set figures low_step_na [dict get $low low_step_na]
     }
     set nonlin [expr {max([dict get $figures nonlin_unloaded_pct], [dict get $figures nonlin_loaded_pct])}]
-    set gainLow [expr {min([dict get $figures gain_low_unloaded_pct], [dict get $figures gain_low_loaded_pct])}]
+    set gainLow [dict get $figures gain_low_unloaded_pct]
+    set loadedGain [dict get $figures gain_low_loaded_pct]
+    if {abs($loadedGain - 100.0) > abs($gainLow - 100.0)} {
+        set gainLow $loadedGain
+    }
     return [list nonlin_pct $nonlin gain_low_pct $gainLow {*}$figures]
 }
 
@@ -533,7 +555,9 @@ proc measure::main {argv} {
     }
     switch -- $kind {
         cte {
-            report [cte [read_pairs [file join $folder cte.dat]]]
+            set values [read_pairs [file join $folder cte.dat]]
+            report [cte $values]
+            report [headroom $values]
         }
         power {
             source [file join [file dirname [info script]] logic_power.tcl]

@@ -11,7 +11,7 @@ namespace eval whole {
     variable deck benches/whole.sp
     variable case tests/cases/whole.case
     # Node extremes that the deck prints after the line clear
-    variable extremes {bucket_min_v bucket_max_v iin_max_v col_min_v col_max_v out_min_v out_max_v}
+    variable extremes {bucket_min_v bucket_max_v iin_max_v col_min_v col_max_v out_min_v out_max_v supply_v}
 }
 
 # Outputs of the judged bins, from rows of (bin, output, VALID)
@@ -90,6 +90,8 @@ proc whole::main {} {
     foreach name $extremes {
         measure::report [list $name [dict get $printed $name]]
     }
+    measure::report [measure::headroom [dict create bucket_min [dict get $printed bucket_min_v] \
+        bucket_max [dict get $printed bucket_max_v] supply [dict get $printed supply_v]]]
 }
 
 # Print the transient's figures from a run folder, for the convergence record

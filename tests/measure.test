@@ -43,6 +43,24 @@ test pairs-missing-file "a missing data file fails" -body {
     measure::read_pairs [file join [tcltest::temporaryDirectory] absent.dat]
 } -returnCodes error -match glob -result {cannot read*}
 
+# Bucket headroom
+test headroom-high "a bucket near VDD sets the headroom" -body {
+    set figures [measure::headroom [dict create bucket_min 0.35 bucket_max 3.21 supply 3.3]]
+    list [near [dict get $figures bucket_headroom_v] 0.09 1e-9] [near [dict get $figures headroom_low_v] 0.35 1e-9]
+} -result {1 1}
+
+test headroom-low "a bucket near VSS sets the headroom" -body {
+    near [dict get [measure::headroom [dict create bucket_min 0.09 bucket_max 2.9 supply 3.3]] bucket_headroom_v] 0.09 1e-9
+} -result 1
+
+test headroom-swapped "a minimum above the maximum fails" -body {
+    measure::headroom [dict create bucket_min 3.0 bucket_max 0.3 supply 3.3]
+} -returnCodes error -match glob -result {*above its maximum*}
+
+test headroom-missing "a missing supply fails" -body {
+    measure::headroom [dict create bucket_min 0.3 bucket_max 3.0]
+} -returnCodes error -result {missing 'supply'}
+
 # Power at the production bin rate
 test power-known "test-bin energy, held power and the logic estimate average to the 1 kHz figure" -body {
     set figures [measure::power [dict create bin_energy_j 1.5e-9 hold_power_w 250e-6 \
@@ -169,7 +187,7 @@ test staircase-known "a straight unloaded pass reads zero, and a 1 mV bow on a 1
         [near [dict get $figures fs_unloaded_mv] 125.0 1e-6] [near [dict get $figures low_step_na] 10.0 1e-9]
 } -result {1 1 1 1 1}
 
-test staircase-order "the worse pass sets nonlin_pct, and the lower gain_low_pct, in either order" -body {
+test staircase-order "the worse pass sets nonlin_pct, and the gain_low_pct farther from 100 %, in either order" -body {
     set first [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 2e-3 0.6] [staircase_rows 26 125e3 1e-3 0.8]]]
     set second [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 1e-3 0.8] [staircase_rows 26 125e3 2e-3 0.6]]]
     list [near [dict get $first nonlin_pct] [dict get $first nonlin_unloaded_pct] 1e-12] \
@@ -179,6 +197,12 @@ test staircase-order "the worse pass sets nonlin_pct, and the lower gain_low_pct
         [near [dict get $first gain_low_pct] 60.0 1e-9] [near [dict get $first gain_low_loaded_pct] 80.0 1e-9] \
         [near [dict get $second gain_low_pct] 60.0 1e-9] [near [dict get $second gain_low_unloaded_pct] 80.0 1e-9]
 } -result {1 1 1 1 1 1 1 1}
+
+test staircase-gain-high "a smallest step reading high beats one reading less far low, in either order" -body {
+    set first [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 0.0 1.1] [staircase_rows 26 125e3 0.0 0.96]]]
+    set second [measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 0.0 0.96] [staircase_rows 26 125e3 0.0 1.1]]]
+    list [near [dict get $first gain_low_pct] 110.0 1e-9] [near [dict get $second gain_low_pct] 110.0 1e-9]
+} -result {1 1}
 
 test staircase-sign "a pass whose output falls with its input fails" -body {
     measure::staircase [staircase_case] [concat [staircase_rows 2 125e3 0.0] [staircase_rows 26 -125e3 0.0]]

@@ -19,7 +19,11 @@ vtest test 0 {vddd}
 
 * Input source of the outside filterbank
 vvsig vsig 0 pwl(0 0 0.5u {vdd})
+
+* Least source resistance that the pin table allows
+* The pin sits at the unit's VGS, so the source takes VGS over R. At 1 GOhm a 10 nA step loses
+* about 0.3 %, where 100 MOhm took 3 to 4 %.
 .subckt source_load node
 cload node 0 0.2p
-rload node 0 100meg
+rload node 0 1g
 .ends

@@ -139,7 +139,7 @@ small increment needs it.
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | analog, latches and drivers |
 | VDDD | supply | 1.08 to 1.32 V | sequencer logic |
-| IIN0 to IIN7 | current in | sinks 10 nA to 1 uA | band energies, IIN<k> is channel k+1 |
+| IIN0 to IIN7 | current in | sinks 10 nA to 1 uA, from at least 1 GOhm | band energies, IIN<k> is channel k+1 |
 | IBC, IBO | current in | 1 uA each, sunk | conveyor, fat-zero and shield bias; OTA and follower bias |
 | VGG | voltage in | 2.4 V through 10 kOhm | high level of the transfer gates |
 | CLK | in | VDDD | 4 MHz clock |
@@ -149,6 +149,12 @@ small increment needs it.
 | TRIM0 to TRIM4 | in | VDD | static gain trim code, 16 nominal |
 | OUT, REF | out | analog | differenced output, measured against REF |
 | VALID | out | VDDD | output valid |
+
+Each input pin sits at the channel unit's VGS (0.3 to 0.75 V), so the source must not take a
+noticeable share of a 10 nA input. The least source resistance is 1 GOhm, at which a 10 nA step
+loses about 0.3 %. An uncascoded mirror output has roughly 0.5 to 1 GOhm at 10 nA and a cascoded
+one far more, so the outside filterbank should end in a cascoded output. Every bench drives the
+inputs from 1 GOhm in parallel with 0.2 pF.
 
 In the transistor netlist (`circuits/hound_correlator.sp`) the sequencer's outputs enter as the
 VDDD-level nodes PHI1D, PHI2D, PHI3D, RSTD, RSTRD, SMPD, TG1D and TG2D, because the benches run the
