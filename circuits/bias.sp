@@ -18,8 +18,8 @@ xcno NBO VSS cap_cmim w=10u l=10u
 xcpo VDD PBO cap_cmim w=10u l=10u
 
 * REF divider
-xrr1 VDD REF VSS rhigh w=0.5u l=300u             $ about 0.82 MOhm a leg, 2 uA from 3.3 V
-xrr2 REF VSS VSS rhigh w=0.5u l=300u
+xrr1 VDD REF VSS rhigh w=0.5u l=150u             $ about 0.41 MOhm a leg, 4 uA from 3.3 V, 4 to 6 us with the 20 pF
+xrr2 REF VSS VSS rhigh w=0.5u l=150u
 xcref REF VSS cap_cmim w=115u l=115u             $ 20 pF
 
 * VGG decoupling for the transfer-gate drivers

@@ -199,3 +199,32 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        worst margin is 49.6 degrees, at ff_hot with no column current. The memory bench with it in
        the array and with compliant bias sources stopped at sf_cold under gear, so the array, memory
        and cte keep their earlier loads for now (pending).
+   * - The staircase's smallest step read 93.0 to 94.8 % of the 1 uA gain
+     - Each input pin sits at the channel unit's VGS, and the benches' 100 MOhm source took the
+       change in VGS over R: 0.34 nA (3.6 %) of the 9.3 nA step at tt. The transfer from A16 to
+       OB and the loaded conveyor take a further 1 to 3 %.
+     - The pin table asks for at least 1 GOhm and every bench drives its inputs from it. The step
+       then read 97.2 % at ff_hot, the lowest corner before (``signoff sim``, staircase).
+   * - The zero-bin residual of the whole bench missed 40 dB at tt, ss_cold and fs_hot
+     - Two causes, found in a copy of the whole deck at tt and ss_cold that wrote every bucket,
+       REF, VSH and the bias lines. At ss_cold REF was still rising from power-up by 0.46 mV a bin
+       at bin 18: its divider legs of 0.82 MOhm and the 20 pF give a time constant of about 14 us
+       there, and the differencer turns a moving REF into (C1/C2) times its step. At every corner
+       each plate edge kicks VSH by about 33 mV, and VSH recovers with a time constant of about
+       2.8 us through the lift diode of the shield bias. At rest every shield is in triode, so its
+       channel couples its bucket to VSH, and OB follows VSH at 2.2 %. OB still rises by about
+       0.1 mV a tick at the end of the bin, and the reset (ticks 0 to 1) and the host's sample (end
+       of the bin) read it at different points, which leaves about +0.63 mV at tt in every zero bin.
+     - REF's legs are halved (4 uA, about 4 us at tt). A 30 pF capacitor from VSH to VDD, which would
+       cut the kick and its slope at the sample, stopped the tt run with ``timestep too small`` at a
+       phi3 fall (84.15 us), and one to VGG stopped at power-up (0.15 us). The VSH mend is still to
+       be made (pending).
+   * - The boosted empty bucket comes within 0.2 V of VDD
+     - Every bucket rests near VR (about 1.55 V at ss_cold) and its plate lifts it by about half
+       the supply, so the empty bucket reaches 2.99 V at ss_cold and 3.45 V at ff_hot in the cte
+       bench. At rest with the largest packet a bucket sits 0.28 to 0.38 V above VSS, so the span
+       of boost plus largest packet (about 2.64 V at ss_cold) is already wider than the 2.6 V that
+       a 3.0 V supply leaves inside 0.2 V at each rail, and VR can't simply move down.
+     - Not mended yet (pending). A smaller boost must still exceed the largest packet by the
+       shield's headroom, so the bucket capacitance, the fat zero and VGG have to be budgeted
+       again together.
