@@ -41,7 +41,7 @@ sim: rtl
 
 # Run the trim procedure at the typical corner's four supply and temperature points
 trim: rtl
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at run_long=1
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 # Run the staircase at the typical corner
 staircase: rtl

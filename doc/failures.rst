@@ -93,7 +93,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
    * - The trim search misread its first step
      - After four bins the two-stage line had not settled, and the first response was 12 % high,
        so the search kept the wrong bit.
-     - The search starts in bin 6.
+     - The search started in bin 6. It now runs on stage 16 alone and starts in bin 3 (see the
+       production trim below).
    * - The differencer's zero-input output read about 0.05 mV high
      - The bench set a 1 TOhm shunt on every node so that the drivers' latches would let the
        operating point solve for every mismatch draw. The shunt itself moved the output by about
@@ -162,7 +163,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        31 to 130, where the 20 ns ramp had stopped 5 runs, none stopped, and samples 1 and 2 kept
        their gain to six digits. The staircase, whose ss_cold and ff_hot runs stopped in the same
        way at 5.59 and 8.59 us, now writes with 1 ns edges too, and both corners then ran to their
-       end (0.40 % and 0.11 % of full scale). The whole, power and trim cases keep 20 ns edges.
+       end (0.40 % and 0.11 % of full scale). The trim case now writes with 1 ns edges too, and
+       the whole and power cases keep 20 ns edges.
    * - The KLU solver failed runs that the sparse solver passes
      - Under trapezoidal integration with KLU the OTA bench found no crossover at any corner and
        its operating point failed at sf_cold, six of thirty tap samples and three staircase corners
@@ -199,3 +201,40 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        worst margin is 49.6 degrees, at ff_hot with no column current. The memory bench with it in
        the array and with compliant bias sources stopped at sf_cold under gear, so the array, memory
        and cte keep their earlier loads for now (pending).
+
+Production trim
+---------------
+
+Failures met while the trim bench was brought from about 15 CPU-minutes a point towards 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim sweep took about 15 CPU-minutes a point and was kept out of CI
+     - The search ran on the two-stage line with eight channels, started in bin 6 because the line
+       had not settled before, and used every other bin, so the search took 16 bins and the check
+       8. Every bin costs about 2,200 time points at the sequencer's edges, most of them where the
+       level shifters and the differencer's switch controls flip.
+     - The path has stage 16 alone, which settles in three bins. The search takes a decision in
+       every bin and removes the bin's polarity (1 uA in the odd bins, 0.1 uA in the even ones), so
+       it takes 8 bins and the check 4. One channel and its cell stand for the eight, and the step
+       cap is 20 ns. A point now takes about 132,000 solver iterations, which took 151 to 247
+       CPU-seconds with the machine's other cores busy, so the aim of 180 is not yet met at every
+       point (pending).
+   * - The response rose from bin to bin with REF
+     - The REF divider's time constant is about 10 us, and six bins after the line clear REF
+       still rose by about 4 mV a bin. OUT - REF takes REF's movement in at about C1 over C2, because
+       the summing node follows REF while C1's other plate is held by the follower.
+     - Until 3 us a bench source pulls REF to a copy of its divider, so REF starts at the divider's
+       own level, as on a part that has been powered for a while.
+   * - One channel and one cell with a multiplier of 8 read a response 1.8 % high
+     - The kit's device subcircuits take ``m`` as a parameter of their own, and the channel's
+       cascode already has ``m=8``, so an instance multiplier on the channel and the cell did not
+       scale every device alike. The cause inside ngspice was not traced further.
+     - A voltage source holds the single cell's drain at COL and a current-controlled source copies
+       its current eight times into COL, so the copy carries the cell's junction current too. At tt
+       the responses matched those of eight channels to six digits.

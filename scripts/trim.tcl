@@ -7,20 +7,82 @@ namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Nominal gain 0.5 V/pC on the difference of the two test currents, 0.9 uA for 250 ns
     variable target 0.1125
+    # A code step moves the gain by about 1 %, so a bit stays set down to half a step below the target
+    variable halfStep 0.005
+    variable bits {16 8 4 2 1}
+    # Screening limit of the tester
+    variable limitPct 3.0
     variable firstBin 22.63e-6
     variable binLength 4e-6
-    # The two-stage line settles in five bins, so the search starts in bin 6
-    variable firstStep 6
-    variable bits {16 8 4 2 1}
+    # The output bucket settles in three bins after the line clear, so bin 3 is the first read
+    variable firstRead 3
+    # The response at a 20 ns step cap is within 0.03 % of that at 10 ns. A cap above the
+    # sequencer's 12 ns output delay is safe because the edge marker puts a time point 1 ns before
+    # every output edge, so no step passes one.
+    variable stepCap 20n
 }
 
-# Corner header with the search's own supply and temperature
+# Successive approximation, most significant bit first
+# A larger code adds trim capacitance to C2 and lowers the gain, so a bit stays set while the
+# response reaches the target less half a step. measure takes a code and returns the response in
+# volts.
+proc trim::search {measure} {
+    variable bits
+    variable target
+    variable halfStep
+    set code 0
+    foreach bit $bits {
+        set trial [expr {$code | $bit}]
+        set response [{*}$measure $trial]
+        if {![string is double -strict $response] || !($response > 0.0 && $response < 1.0)} {
+            error "code $trial gave no response ('$response')"
+        }
+        if {$response >= $target * (1.0 - $halfStep)} {
+            set code $trial
+        }
+        puts [format "trim: code %2d response %.6f V, code now %d" $trial $response $code]
+    }
+    return $code
+}
+
+proc trim::gain_error_pct {response} {
+    variable target
+    expr {100.0 * ($response / $target - 1.0)}
+}
+
+# Time just before the end of a bin, when OUT is read
+proc trim::read_time {bin} {
+    variable firstBin
+    variable binLength
+    expr {$firstBin + ($bin + 1) * $binLength - 30e-9}
+}
+
+# Polarity of a bin's response: 1 uA arrives in the odd bins after 0.1 uA
+proc trim::polarity {bin} {
+    expr {$bin % 2 ? 1 : -1}
+}
+
+# One figure that ngspice echoed, which must be a number
+proc trim::read_figure {text name} {
+    set value {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*$" $line -> value]} {
+            break
+        }
+    }
+    if {$value eq {}} {
+        error "no '$name' in the simulation output"
+    }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "'$name' is not a number: '$value'"
+    }
+    return $value
+}
+
+# Corner header with the run's own supplies and temperature
 proc trim::header {source temperature vdd vddd} {
-    set handle [open $source r]
-    set lines [split [read $handle] \n]
-    close $handle
     set result {}
-    foreach line $lines {
+    foreach line [split [measure::slurp $source] \n] {
         switch -regexp -- $line {
             {^\.temp } { lappend result ".temp $temperature" }
             {^\.param vdd=} { lappend result ".param vdd=$vdd" }
@@ -29,13 +91,6 @@ proc trim::header {source temperature vdd vddd} {
         }
     }
     return [join $result \n]
-}
-
-# Time at the end of a bin, just before the next reset
-proc trim::sample_time {bin} {
-    variable firstBin
-    variable binLength
-    format %.9g [expr {$firstBin + ($bin + 1) * $binLength - 30e-9}]
 }
 
 proc trim::code_sources {code} {
@@ -47,100 +102,172 @@ proc trim::code_sources {code} {
     return $text
 }
 
-# Deck body shared by the search and the check
-proc trim::circuit {code} {
-    return [join [list \
+proc trim::deck {title temperature vdd vddd code} {
+    return [join [list "* $title" \
+        [header $::env(SIGNOFF_HEADER) $temperature $vdd $vddd] \
+        ".include $::env(SIGNOFF_NETLIST)" \
         ".include circuits/differencer.sp" \
         ".include circuits/phase_drivers.sp" \
         ".include benches/include/sequencer.inc" \
         ".include benches/include/supplies.inc" \
         ".include benches/include/trim_stimulus.inc" \
-        ".include benches/include/short_line.inc" \
-        "xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer" \
-        "cout out 0 2p" \
-        [code_sources $code]] \n]
+        ".include benches/include/trim_path.inc" \
+        [code_sources $code] \
+        ".end"] \n]
 }
 
-# Successive approximation in one transient, changing the code between bins
-proc trim::search_control {vdd} {
+# Interactive ngspice run
+# The search needs the simulator paused between bins, so ngspice runs in pipe mode and every
+# command is followed by an echoed marker that ends its output.
+proc trim::start {folder name text} {
+    variable root
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set library [file join $root build rtl sequencer.so]
+    if {![file exists $library]} {
+        error "$library is missing, run make rtl"
+    }
+    file delete [file join $folder sequencer.so]
+    file link -symbolic [file join $folder sequencer.so] $library
+    set ::env(ROOT) $root
+    puts "trim: running $name in $folder"
+    set command [list sh -c "cd '$folder' && exec ngspice -p '$deck' 2>&1"]
+    set channel [open |$command r+]
+    fconfigure $channel -buffering line
+    set log [open [file join $folder $name.log] w]
+    set session [dict create channel $channel log $log name $name folder $folder]
+    send $session "set noaskquit"
+    return $session
+}
+
+proc trim::send {session command} {
+    set channel [dict get $session channel]
+    puts $channel $command
+    puts $channel "echo @@end"
+    flush $channel
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "[dict get $session name]: ngspice ended during '$command', see [file join [dict get $session folder] [dict get $session name].log]"
+        }
+        puts [dict get $session log] $line
+        if {$line eq "@@end"} {
+            break
+        }
+        if {[regexp $simulate::failures $line]} {
+            error "[dict get $session name]: '[string trim $line]', see [file join [dict get $session folder] [dict get $session name].log]"
+        }
+        append output $line \n
+    }
+    return $output
+}
+
+proc trim::finish {session} {
+    send $session "rusage all"
+    set channel [dict get $session channel]
+    puts $channel quit
+    flush $channel
+    while {[gets $channel line] >= 0} {
+        puts [dict get $session log] $line
+    }
+    close [dict get $session log]
+    close $channel
+}
+
+# OUT - REF at the end of a bin, with the bin's polarity taken out
+proc trim::read_bin {session bin} {
+    set output [send $session "let trim_last = length(time) - 1\nlet trim_time = time\[trim_last\]\nlet trim_out = v(out)\[trim_last\] - v(ref)\[trim_last\]\necho trim_time = \$&trim_time\necho trim_out = \$&trim_out"]
+    set time [read_figure $output trim_time]
+    set expected [read_time $bin]
+    if {$time < $expected || $time > $expected + 50e-9} {
+        error "bin $bin was read at $time s, not at $expected s"
+    }
+    expr {[polarity $bin] * [read_figure $output trim_out]}
+}
+
+proc trim::set_code {session vdd code} {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        send $session "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    }
+}
+
+# Search at 27 C and 3.3 V in one transient, a bin a step
+proc trim::search_run {folder} {
     variable bits
-    variable firstStep
-    variable target
-    set stops {}
-    set reads {}
-    for {set step 0} {$step < [llength $bits]} {incr step} {
-        set bin [expr {$firstStep + 2 * $step + 1}]
-        lappend stops "stop when time = [sample_time $bin]"
-        lappend reads [sample_time $bin]
+    variable firstRead
+    variable nextBin
+    variable running
+    set session [start $folder search [deck "trim search" 27 3.3 1.2 0]]
+    send $session "save v(out) v(ref)"
+    set last [expr {$firstRead + [llength $bits] - 1}]
+    for {set bin $firstRead} {$bin <= $last} {incr bin} {
+        send $session "stop when time = [format %.9g [read_time $bin]]"
     }
-    set last [lindex $reads end]
-    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer.so sequencer.so\n"
-    append text "save v(out) v(ref)\n"
-    append text [join $stops \n] \n
-    append text "tran 10n [format %.9g [expr {$last + 100e-9}]]\n"
-    append text "let code = 16\nlet step = 0\n"
-    append text "compose bits values 16 8 4 2 1\n"
-    append text "while step < 5\n"
-    append text "  let now = length(time) - 1\n"
-    append text "  let response = v(out)\[now\] - v(ref)\[now\]\n"
-    append text "  echo \"step $&step code $&code response $&response\"\n"
-    append text "  if response < $target\n"
-    append text "    let code = code - bits\[step\]\n"
-    append text "  end\n"
-    append text "  let step = step + 1\n"
-    append text "  if step < 5\n"
-    append text "    let code = code + bits\[step\]\n"
-    append text "  end\n"
-    foreach bit {0 1 2 3 4} {
-        append text "  let level = floor(code / [expr {1 << $bit}]) % 2 * $vdd\n"
-        append text "  alter vtrim$bit dc = $&level\n"
-    }
-    append text "  if step < 5\n    resume\n  end\nend\n"
-    append text "echo \"trim_code = $&code\"\n.endc\n.end\n"
-    return $text
+    set nextBin $firstRead
+    set running 0
+    set code [search [list trim::next_bin $session 3.3 [read_time $last]]]
+    finish $session
+    return $code
 }
 
-# One response at the corner's own point with the code fixed
-proc trim::check_control {} {
-    variable firstStep
-    set bin [expr {$firstStep + 1}]
-    set text ".control\nshell ln -sf \$ROOT/build/rtl/sequencer.so sequencer.so\n"
-    append text "save v(out) v(ref)\n"
-    append text "tran 10n [format %.9g [expr {[sample_time $bin] + 100e-9}]]\n"
-    append text "linearize v(out) v(ref)\n"
-    append text "let index = floor([sample_time $bin] / 10n)\n"
-    append text "let response = v(out)\[index\] - v(ref)\[index\]\n"
-    append text "echo \"check_response = $&response\"\n.endc\n.end\n"
-    return $text
+# Set the code, run to the end of the next bin and read it
+# The code changes 30 ns before the bin ends, after the read and before RST clears C2.
+proc trim::next_bin {session vdd end code} {
+    variable stepCap
+    variable nextBin
+    variable running
+    set_code $session $vdd $code
+    if {$running} {
+        send $session resume
+    } else {
+        send $session "tran $stepCap [format %.9g [expr {$end + 20e-9}]] uic"
+        set running 1
+    }
+    set response [read_bin $session $nextBin]
+    incr nextBin
+    return $response
+}
+
+# Check at the run's own supply and temperature with the code fixed
+proc trim::check_run {folder code} {
+    variable firstRead
+    variable stepCap
+    set session [start $folder check [deck "trim check" $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD) $code]]
+    send $session "save v(out) v(ref)"
+    send $session "stop when time = [format %.9g [read_time $firstRead]]"
+    send $session "tran $stepCap [format %.9g [expr {[read_time $firstRead] + 20e-9}]] uic"
+    set response [read_bin $session $firstRead]
+    finish $session
+    return $response
 }
 
 proc trim::main {} {
-    variable target
-
-    # Run only when asked: 20 points of about 15 CPU-minutes each do not fit the CI time
-    if {![info exists ::env(SIGNOFF_RUN_LONG)] || $::env(SIGNOFF_RUN_LONG) < 0.5} {
-        puts "trim: skipped, run with --at run_long=1 (make trim)"
-        return
-    }
-    simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD \
-        SPICE_USERINIT_DIR
+    variable bits
+    variable limitPct
+    simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP
     set folder $::env(SIGNOFF_DIR)
 
-    # Search at 27 C and 3.3 V with the corner's process
-    set searchText "* trim search\n[header $::env(SIGNOFF_HEADER) 27 3.3 1.2]\n.include $::env(SIGNOFF_NETLIST)\n"
-    append searchText [circuit 16] \n [search_control 3.3]
-    set code [simulate::figure [simulate::run $folder search $searchText] trim_code]
-    if {$code < 0 || $code > 31 || $code != int($code)} {
-        error "search ended on code $code"
-    }
-    set code [expr {int($code)}]
-
-    # Check at the corner's supply and temperature
-    set checkText "* trim check\n[header $::env(SIGNOFF_HEADER) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD)]\n"
-    append checkText ".include $::env(SIGNOFF_NETLIST)\n" [circuit $code] \n [check_control]
-    set response [simulate::figure [simulate::run $folder check $checkText] check_response]
+    # Search the code
+    puts "trim: search at 27 C, VDD 3.3 V and VDDD 1.2 V"
+    set code [search_run $folder]
     puts "trim_code = $code"
-    puts [format "gain_err_pct = %.4g" [expr {100.0 * ($response / $target - 1.0)}]]
+    if {$code == 0 || $code == 2 * [lindex $bits 0] - 1} {
+        puts "trim: code $code is the end of the trim range"
+    }
+
+    # Check it at the run's point
+    puts "trim: check at $::env(SIGNOFF_TEMP) C and $::env(SIGNOFF_VDD) V"
+    set response [check_run $folder $code]
+    set errorPct [gain_error_pct $response]
+    puts [format "check_response = %.6f" $response]
+    puts [format "gain_err_pct = %.4g" $errorPct]
+    if {abs($errorPct) > $limitPct} {
+        puts [format "trim: FAIL, gain error %.2f %% at code %d" $errorPct $code]
+    } else {
+        puts [format "trim: pass, gain error %.2f %% at code %d" $errorPct $code]
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

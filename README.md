@@ -39,7 +39,7 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | nonlinearity | at most 2 % FS | 0.22 % at tt, 0.40 % at ss_cold, 0.11 % at ff_hot, 0.27 % at sf_cold, 0.16 % at fs_hot, each the worse of the pass with columns 1 to 15 idle and the pass with them at full scale; the smallest step (9.3 nA) reads 93.0 to 102.9 % of the 1 uA gain | all five | tt, sf_cold, fs_hot from the clean-clone sign-off run; ss_cold and ff_hot from `signoff sim` after the template writes got 1 ns edges |
 | cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
-| trimmed_gain | within +/- 3 % | not measured: the 20-point sweep is kept out of CI | none | `make trim` |
+| trimmed_gain | within +/- 3 % | -0.73 % (tt, 70 C, 3.6 V) to +0.93 % (ss_cold, 0 C, 3.0 V), 2.07 points inside the limit at worst; codes 4 (ss_cold), 12 (sf_cold), 13 (tt, fs_hot) and 23 (ff_hot) | all five, each at 0 and 70 C and VDD 3.0 and 3.6 V | `signoff sim` of the schematic, trim |
 | ota_phase_margin | at least 55 degrees | 80.1 (sf_cold) to 81.3 degrees (fs_hot) | all five | `signoff sim`, ota |
 | conveyor_phase_margin | at least 45 degrees | 49.6 (ff_hot) to 54.4 degrees (ss_cold), the bleed-only case the worst | all five | `signoff sim`, conveyor |
 | fatzero_phase_margin (own row) | at least 45 degrees | 86.4 (ff_hot) to 87.0 degrees (ss_cold) | all five | `signoff sim`, fatzero |
@@ -123,7 +123,7 @@ make test
 |---|---|
 | `make rtl` | builds the sequencer as a Verilator library for ngspice's d_cosim (`build/rtl/sequencer.so`) |
 | `make staircase`, `make power` | one macro bench at the typical corner |
-| `make trim` | the trim sweep at the typical corner (kept out of `make test`, see below) |
+| `make trim` | the trim procedure at the typical corner's four supply and temperature points |
 | `make convergence` | the convergence records of the benches' simulator options, in `doc/results/convergence.txt` (tap, cte) and `doc/results/convergence_whole.txt` |
 | `make mismatch` | the differencer's zero-input output over 30 mismatch samples, in `doc/results/diff_offset.txt` |
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
@@ -175,6 +175,33 @@ sink. Bins follow, and VALID stays low for the first 18, so both packets of the 
 difference have made the whole pass with the fat zero. Sample OUT at the end of a bin, just before
 the next RST.
 
+## Production trim
+
+The gain of OUT - REF is set once on the tester through the static code on TRIM0 to TRIM4 (TRIM4
+is the most significant bit). The code adds capacitance to C2 in steps of about 1 % of the gain,
+so a larger code lowers the gain, and code 16 is nominal. You trim the part at 27 C with VDD at
+3.3 V and VDDD at 1.2 V, in test bins:
+
+1. Write column 16 with every bit set and clear every other column, hold TEST high and release
+   RST_N.
+2. Drive all eight channel inputs with 0.1 uA in the even bins and 1 uA in the odd bins, counting
+   from bin 0, the first bin after the line clear. Each bin then differs from the one before by
+   0.9 uA for 250 ns, which gives 0.1125 V at the nominal 0.5 V/pC.
+3. Read OUT - REF at the end of every bin, just before the next RST. The response of a bin is
+   OUT - REF in an odd bin and REF - OUT in an even bin.
+4. Search the code in the five bins from the first one that VALID marks (bins 18 to 22), one bit
+   a bin from TRIM4 down to TRIM0. Before each bin, set the bit under test on top of the bits kept
+   so far. Keep the bit if that bin's response is at least 0.1119 V (the target less half a step),
+   and clear it otherwise. Change TRIM after the read and before the next RST.
+5. Check the final code in the next bin (bin 23). The gain error is the response over 0.1125 V,
+   less one, and it must lie within +/- 3 %.
+
+`scripts/trim.tcl` runs these steps on the simulated part. Its search prints every code that it
+tries with its response, and then `trim_code` and `gain_err_pct`. A part that misses +/- 3 % prints
+`trim: FAIL, gain error -3.42 % at code 31` (for example), and a search that ends on code 0 or 31
+also prints that the code is the end of the trim range, where the part's gain may lie beyond what
+the trim can reach.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`, or a Tcl command that composes its decks from
@@ -198,7 +225,7 @@ the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro
 | staircase | channels, column 16, the other fifteen columns with their conveyors, the line and the differencer; the staircase runs with those columns idle and again with them at full scale | `nonlin_pct`, the worse of the two passes (`nonlin_unloaded_pct`, `nonlin_loaded_pct`), 8 levels from 10 nA to 1 uA on a 10 nA floor; `gain_low_pct`, the lower of the two passes' gain of the smallest step against that of the largest |
 | cte | four stages with their conveyors, the fat zero and the output bucket | `cte_pct`, the lower of a 0.25 pC increment and a 5 pC packet |
 | tap | channels, one column, its conveyor and two stages, 30 mismatch samples | `gain`, the output-bucket step for one full-scale bin |
-| trim | `scripts/trim.tcl`: tap path with the differencer; a successive-approximation search at 27 C and 3.3 V in one transient, then a check at the corner's supply and temperature | `gain_err_pct` |
+| trim | `scripts/trim.tcl`: one channel and its cell (their column current copied eight times), the conveyor, fat zero, stage 16, the output bucket and the differencer; the search at 27 C and 3.3 V in one transient, then the check at the point's supply and temperature | `gain_err_pct` of the check, `trim_code` |
 | ota | the OTA with the differencer's capacitors | `pm_deg`, worst of sample, hold and reset at trim codes 0 and 31 |
 | conveyor | a conveyor with a column of 8 cells and its wire | `pm_deg`, worst of 0 (bleed alone), 10 nA and 1 uA |
 | fatzero | the fat-zero source | `pm_deg`, worse of rest and take |
@@ -210,9 +237,20 @@ One column-wire estimate (`circuits/column_wire.sp`, 260 fF for the longest run 
 its conveyor) loads the columns of the conveyor, staircase and tap benches. The array, the memory
 bench and the cte bench keep their earlier loads for now (see the pending list).
 
-The trim sweep (20 points of about 15 CPU-minutes each) runs only when the parameter `run_long` is
-1 (`make trim` passes `--at run_long=1`), and `trimmed_gain` stays pending until the search is
-remade at about 3 CPU-minutes a point.
+The trim bench runs the procedure of the production trim at every corner, at 0 and 70 C and VDD 3.0
+and 3.6 V, and each point runs its own search and check. The path has stage 16 alone, which settles
+three bins after the line clear, so the search reads bins 3 to 7 and the check reads bin 3 of its
+own run. Without mismatch the eight channels are alike, so one channel and its cell are simulated
+and their column current is copied eight times (at tt the responses matched those of eight channels
+to six digits). Both runs use a 20 ns step cap, at which the check's response moved by 0.03 %
+against 10 ns (0.17 % at 40 ns). The cap may exceed the sequencer's 12 ns output delay here because
+the edge marker still puts a time point 1 ns before every output edge. Until 3 us a source pulls
+REF to a copy of its divider, because the divider's 10 us time constant would otherwise leave REF
+rising by millivolts a bin while the bins are read. A point takes about 132,000 solver iterations
+(87,000 for the search and 46,000 for the check) at every corner. In the `signoff sim` runs of the
+results table, made two at a time while other simulations kept the 8 cores busy, that took 151 to
+247 CPU-seconds a point (1.1 to 2.3 ms an iteration), above the 3 CPU-minutes aimed at for most
+points (see the pending list).
 
 The measurements that the project writes (function error, dynamic range, pulse spread,
 nonlinearity, charge transfer, power, the logic estimate, the output noise) are in `scripts/`.
