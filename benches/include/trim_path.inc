@@ -27,11 +27,11 @@ xstage16 vdd a16 ob p1 0 t1 t2 vsh 0 bbd_stage
 xout ob p2 t1 vsh vdd 0 bbd_out
 
 * Plates and gates of the fifteen stages left out
-xplate1 p1 p1_dummy cap_cmim w=141.4u l=141.4u
-xplate1g p1_dummy 0 cap_cmim w=141.4u l=141.4u
-xplate2 p2 p2_dummy cap_cmim w=141.4u l=141.4u
+xplate1 p1 p1_dummy cap_cmim w=141.4u l=141.4u     $ fifteen 2 pF A plates
+xplate1g p1_dummy 0 cap_cmim w=141.4u l=141.4u     $ the ground halves of their buckets
+xplate2 p2 p2_dummy cap_cmim w=141.4u l=141.4u     $ fifteen 2 pF B plates
 xplate2g p2_dummy 0 cap_cmim w=141.4u l=141.4u
-xgate1 t1 0 cparasitic c=0.32p
+xgate1 t1 0 cparasitic c=0.32p                     $ 0.3 pF for fourteen stages in the short line, scaled to fifteen
 xgate2 t2 0 cparasitic c=0.32p
 xswitch3 p3 0 cparasitic c=0.2p
 xswitch3b p3b 0 cparasitic c=0.2p
