@@ -242,8 +242,8 @@ and 3.6 V, and each point runs its own search and check. The path has stage 16 a
 three bins after the line clear, so the search reads bins 3 to 7 and the check reads bin 3 of its
 own run. Without mismatch the eight channels are alike, so one channel and its cell are simulated
 and their column current is copied eight times (at tt the responses matched those of eight channels
-to six digits). Both runs use a 20 ns step cap, at which the check's response moved by 0.03 %
-against 10 ns (0.17 % at 40 ns). The cap may exceed the sequencer's 12 ns output delay here because
+to six digits). Both runs use a 20 ns step cap, at which the check's response (tt, 0 C, 3.0 V)
+moved by 0.03 % against 10 ns (0.17 % at 40 ns). The cap may exceed the sequencer's 12 ns output delay here because
 the edge marker still puts a time point 1 ns before every output edge. Until 3 us a source pulls
 REF to a copy of its divider, because the divider's 10 us time constant would otherwise leave REF
 rising by millivolts a bin while the bins are read. A point takes about 132,000 solver iterations
