@@ -35,6 +35,14 @@ proc measure::data_lines {path} {
     return $lines
 }
 
+# Accept only finite numbers
+proc measure::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value)) < 1e300}} result]} {
+        return 0
+    }
+    return $result
+}
+
 # Read "key value" lines into a dict
 proc measure::read_pairs {path} {
     set result [dict create]
@@ -43,7 +51,7 @@ proc measure::read_pairs {path} {
             error "$path:$lineNumber: expected 'key value', got '$line'"
         }
         lassign $line key value
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "$path:$lineNumber: '$value' is not a number"
         }
         if {[dict exists $result $key]} {
@@ -62,7 +70,7 @@ proc measure::read_rows {path columns} {
             error "$path:$lineNumber: expected $columns numbers, got '$line'"
         }
         foreach value $line {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "$path:$lineNumber: '$value' is not a number"
             }
         }
@@ -512,6 +520,51 @@ proc measure::sample_figures {folder name} {
     return [list $found $failed]
 }
 
+# Largest departure of the early bins from the mean of the steady bins, in mV
+proc measure::startup {rows early steady} {
+    set outputs [dict create]
+    foreach row $rows {
+        dict set outputs [expr {int([lindex $row 0])}] [lindex $row 1]
+    }
+    foreach bin [concat $early $steady] {
+        if {![dict exists $outputs $bin]} {
+            error "no output for bin $bin"
+        }
+    }
+    if {[llength $early] == 0 || [llength $steady] == 0} {
+        error "need early and steady bins"
+    }
+    set sum 0.0
+    foreach bin $steady {
+        set sum [expr {$sum + [dict get $outputs $bin]}]
+    }
+    set level [expr {$sum / [llength $steady]}]
+    set departure 0.0
+    set largest 0.0
+    foreach bin $early {
+        set output [dict get $outputs $bin]
+        set departure [expr {max($departure, abs($output - $level))}]
+        set largest [expr {max($largest, abs($output))}]
+    }
+    return [list startup_mv [expr {$departure * 1e3}] first_valid_mv [expr {$largest * 1e3}] \
+        steady_mv [expr {$level * 1e3}]]
+}
+
+# Error of the bins after a large output against the same bins after a zero output
+proc measure::ref_settling {values} {
+    require $values {out_large_1 out_zero_1 out_large_2 out_zero_2 out_large_3 out_zero_3 ref_step ref_peak}
+    set large [expr {[dict get $values out_large_1] - [dict get $values out_zero_1]}]
+    if {$large < 0.8 || $large > 1.2} {
+        error "the large bin's output is $large V, not about +1 V"
+    }
+    set held [expr {[dict get $values out_large_2] - [dict get $values out_zero_2]}]
+    set next [expr {[dict get $values out_large_3] - [dict get $values out_zero_3]}]
+    set worst [expr {max(abs($held), abs($next))}]
+    return [list error_mv [expr {$worst * 1e3}] held_error_mv [expr {$held * 1e3}] \
+        next_error_mv [expr {$next * 1e3}] ref_step_mv [expr {abs([dict get $values ref_step]) * 1e3}] \
+        ref_peak_mv [expr {abs([dict get $values ref_peak]) * 1e3}] large_out_v $large]
+}
+
 proc measure::report {figures} {
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
@@ -521,7 +574,7 @@ proc measure::report {figures} {
 # Run one measurement on the files a bench left in its run folder
 proc measure::main {argv} {
     if {[llength $argv] < 1} {
-        error "usage: measure.tcl cte|power|staircase|offsets \[folder\]"
+        error "usage: measure.tcl cte|power|ref_settling|staircase|offsets \[folder\]"
     }
     set kind [lindex $argv 0]
     if {[llength $argv] > 1} {
@@ -542,6 +595,9 @@ proc measure::main {argv} {
             dict set values logic_testbin_w [dict get $logic testbin_w]
             dict set values logic_hold_w [dict get $logic hold_w]
             report [power $values]
+        }
+        ref_settling {
+            report [ref_settling [read_pairs [file join $folder ref_settling.dat]]]
         }
         staircase {
             set case [read_case [file join [file dirname [info script]] .. tests cases staircase.case]]

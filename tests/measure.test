@@ -302,6 +302,64 @@ test samples-collect "failed samples are listed apart" -body {
     removeDirectory samples
 } -result {{s1 0.25 s3 -0.5} s2}
 
+# Start-up after a long reset
+test startup-known "an early bin 0.5 mV off the steady mean reads 0.5 mV" -body {
+    set figures [measure::startup {{17 0.01 0} {18 0.7e-3} {19 0.1e-3} {20 0.2e-3} {25 0.1e-3} {26 0.3e-3} {27 0.2e-3}} \
+        {18 19 20} {25 26 27}]
+    list [near [dict get $figures startup_mv] 0.5 1e-9] [near [dict get $figures first_valid_mv] 0.7 1e-9] \
+        [near [dict get $figures steady_mv] 0.2 1e-9]
+} -result {1 1 1}
+
+test startup-sign "a departure below the steady level counts as much as one above it" -body {
+    set figures [measure::startup {{18 -0.4e-3} {19 0.3e-3} {25 0.1e-3} {26 0.1e-3}} {18 19} {25 26}]
+    near [dict get $figures startup_mv] 0.5 1e-9
+} -result 1
+
+test startup-order "the worst early bin is found in either order" -body {
+    set first [measure::startup {{18 1e-3} {19 0.2e-3} {25 0.0} {26 0.0}} {18 19} {25 26}]
+    set second [measure::startup {{18 0.2e-3} {19 1e-3} {25 0.0} {26 0.0}} {18 19} {25 26}]
+    list [near [dict get $first startup_mv] 1.0 1e-9] [near [dict get $second startup_mv] 1.0 1e-9]
+} -result {1 1}
+
+test startup-missing "a missing steady bin fails" -body {
+    measure::startup {{18 1e-3} {19 0.2e-3} {25 0.0}} {18 19} {25 26}
+} -returnCodes error -result {no output for bin 26}
+
+# REF settling after a large output
+proc settling_values {args} {
+    set values [dict create out_large_1 1.0001 out_zero_1 0.0001 out_large_2 0.0004 out_zero_2 0.0001 \
+        out_large_3 0.0002 out_zero_3 0.0001 ref_step -2e-5 ref_peak 2.5e-3]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    return $values
+}
+
+test settling-known "the held bin's 0.3 mV error against the zero copy is the figure" -body {
+    set figures [measure::ref_settling [settling_values]]
+    list [near [dict get $figures error_mv] 0.3 1e-9] [near [dict get $figures next_error_mv] 0.1 1e-9] \
+        [near [dict get $figures ref_step_mv] 0.02 1e-9] [near [dict get $figures large_out_v] 1.0 1e-9]
+} -result {1 1 1 1}
+
+test settling-order "the worse of the held and next bins is picked in either order" -body {
+    set first [measure::ref_settling [settling_values out_large_3 -0.0007]]
+    set second [measure::ref_settling [settling_values out_large_2 -0.0007 out_large_3 0.0004]]
+    list [near [dict get $first error_mv] 0.8 1e-9] [near [dict get $second error_mv] 0.8 1e-9] \
+        [near [dict get $second held_error_mv] -0.8 1e-9]
+} -result {1 1 1}
+
+test settling-sign "a large bin of -1 V fails" -body {
+    measure::ref_settling [settling_values out_large_1 -0.9999]
+} -returnCodes error -match glob -result {*not about +1 V}
+
+test settling-missing "a missing REF sample fails" -body {
+    measure::ref_settling [dict remove [settling_values] ref_step]
+} -returnCodes error -result {missing 'ref_step'}
+
+test settling-file "a data file with a value that is not a number fails" -body {
+    measure::read_pairs [makeFile "out_large_1 0.9996\nref_step nan" settling.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
 test main-unknown "an unknown measurement fails" -body {
     measure::main {nokind /tmp}
 } -returnCodes error -match glob -result {unknown measurement*}
