@@ -110,8 +110,10 @@ on the pending list in ``signoff/pending``.
        level, and the first full packet reaches the output near bin 26 while VALID is already high.
      - serious
      - The sequencer holds the transfer gates off while RST_N is low, then runs a counted 20 us line
-       clear (80 ticks) after the release, then the 18 warm-up bins.
-     - sequencer RTL; a 10 ms reset run is pending
+       clear (80 ticks) after the release, then the 18 warm-up bins. The ``long_reset`` bench finds
+       the buckets at 42 to 76 mV at the release, but the first valid bin still 0.34 to 3.7 mV off
+       the steady level at four corners (pending).
+     - ``long_reset`` bench (``long_reset_startup``, 0.3 mV), sequencer RTL
    * - 16
      - Each reset dumps C2's charge from the previous output onto the weak REF divider, and REF is still
        22 mV off when RST ends, which moves OUT by 36 % of full scale in a 1 ms bin.
@@ -120,7 +122,10 @@ on the pending list in ``signoff/pending``.
        empties into the OTA. The plate goes to REF in tick 1 only, and REF supplies just C2 times the
        offset. A scratch run of the differencer with REF recovering in about 2 us, standing in for a
        production bin, gave -0.18 mV after a +1 V output (-2.7 mV with a separate divider in tick 0).
-     - ``whole`` bench at the test bin; a 1 ms bin after a large output is pending
+       The ``ref_settling`` bench confirms REF (back within 0.05 mV when C2's plate leaves it) but
+       finds the 1 ms bin after a +1 V output 8.3 to 9.9 mV low, because the reset's kick moves
+       the PBO line that the follower shares with the OTA (pending).
+     - ``ref_settling`` bench (``ref_settling_error``, 0.3 mV), ``whole`` bench at the test bin
    * - 17
      - Nonlinearity, dynamic range and charge-transfer efficiency are required extracted, but only single
        blocks are drawn, so a 12 fF conveyor output node or coupling between stages would pass unseen.

@@ -199,3 +199,36 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        worst margin is 49.6 degrees, at ff_hot with no column current. The memory bench with it in
        the array and with compliant bias sources stopped at sf_cold under gear, so the array, memory
        and cte keep their earlier loads for now (pending).
+
+Start-up and settling after a large output
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The 1 ms bin after a +1 V output read 8.3 to 9.9 mV low at the five corners (``ref_settling``)
+     - In tick 0 RST closes OUT, still 1 V above REF, onto the summing node, which jumps by about
+       0.5 V and, through C1, drives the plate and the follower's output up by about 0.3 V. The
+       OTA slews back, and the follower's current source and the OTA's tail, whose gates both sit
+       on PBO, kick that line by about 13 mV. PBO takes about 0.5 us to settle, and the follower's
+       output moves with it, so the plate still rises by 3.3 mV between the end of RST and the end
+       of SMP, and C1 puts that onto C2. REF is back within 0.05 mV when C2's plate leaves it. After
+       outputs of +134 and -134 mV, where the OTA does not slew, the error was only 0.002 and
+       0.024 mV (tt).
+     - Not fixed yet (pending). In a scratch copy of the bench at tt, a PBO diode of its own for the
+       follower cut the error to 0.32 mV, one for the OTA alone to 2.1 mV, and both to 0.07 mV.
+   * - The first valid bin after a 10 ms reset carried 0.34 to 3.7 mV of the start-up at four
+       corners (``long_reset``)
+     - Not found yet. At the release the buckets sit at 42 to 76 mV, and the clear fills them.
+       Bin 17, under VALID low, reads 92 to 191 mV, against 21 mV (tt) and 29 mV (ss_cold) when the
+       same deck starts as the macro benches do, with RST_N released 2 us after the supply ramp and
+       the bias lines, VSH and REF still far from their levels. Bin 18 keeps 0.3 to 2 % of bin 17,
+       and bins 19 and 20 are within 0.27 mV of the steady level. The excess is in the packets,
+       because the differencer alone errs by only 0.026 mV after a +191 mV output at fs_hot.
+     - Not fixed yet (pending). One more warm-up bin would leave bins 19 to 21 within 0.27 mV of the
+       steady level at every corner in these runs, but at sf_cold and ff_hot that is close to the
+       0.3 mV budget, and the cause should be found first.

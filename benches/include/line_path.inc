@@ -1,11 +1,12 @@
 * Line path of the macro with empty columns
-* The template array and the channel mirrors are left out. At zero input they carry no current.
 
 * Bias lines
 xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
 * Empty columns, their conveyors and the fat zero
+* The template array and the channel mirrors are left out, because they carry no current at zero
+* input.
 xwire1 col1 0 column_wire
 xconveyor1 col1 a1 p3 p3b nbc pbc vdd 0 conveyor
 xwire2 col2 0 column_wire

@@ -45,6 +45,8 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | fatzero_phase_margin (own row) | at least 45 degrees | 86.4 (ff_hot) to 87.0 degrees (ss_cold) | all five | `signoff sim`, fatzero |
 | template_memory | 0 bit errors | 0 at every corner | all five | `signoff sim`, memory |
 | power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
+| long_reset_startup (own row) | at most 0.3 mV | 0.64 mV at tt, 1.40 mV at ss_cold, 0.34 mV at ff_hot, 0.27 mV at sf_cold, 3.68 mV at fs_hot; missed at four corners | all five | `signoff sim`, long_reset (line path, no array) |
+| ref_settling_error (own row) | at most 0.3 mV | 9.16 mV at tt, 9.88 mV at ss_cold, 8.34 mV at ff_hot, 8.54 mV at sf_cold, 9.49 mV at fs_hot, all low; missed at every corner | all five | `signoff sim`, ref_settling |
 | model rows, sequencer rows | | not built yet | | |
 
 The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and its
@@ -77,6 +79,37 @@ follower and differencer in their read and reset states plus the line's transfer
 simulated bucket capacitance) gave 0.56 mV rms at OUT at tt, 0.53 mV at ss_cold and 0.62 mV at
 ff_hot in standalone runs of its deck. It stands beside the zero-bin residual in `dr_db` and leaves
 at most 0.69 mV of residual for 40 dB.
+
+The long-reset bench holds the line path in reset for 10 ms and then releases it. Its hold deck runs
+with every sequencer output low and without the clock, so the quiet circuit takes steps of up to 100
+us, and its release deck starts from every node voltage that the hold deck left (as `.ic` lines),
+runs the sequencer from 2 us before the release, and samples OUT - REF at the end of bins 17 to 27
+at zero input. The bench leaves out the template array and the channel mirrors, which carry no
+current at zero input, and took 11.1 to 11.9 CPU-minutes a corner. Its row holds the first valid
+bins (18 to 20) within 0.3 mV of the mean of bins 25 to 27, the share of the fixed residual terms in
+the dynamic-range budget: 40 dB of a 120 mV full scale leaves 1.2 mV for residual and noise
+together. At the release the buckets sit at 42 to 76 mV, and the clear fills them. Bin 17, still
+under VALID low, reads 92 to 191 mV, and bin 18 keeps 0.3 to 2 % of it, while bins 19 and 20 are
+within 0.27 mV of the steady level. A scratch copy of the deck started as the macro benches start
+(supplies ramped from zero, RST_N released 2 us later, with the bias lines and REF still far from
+their levels) read 21 mV in bin 17 and 0.18 mV against the steady level in bin 18 at tt, and 29 mV
+and 0.62 mV at ss_cold, close to the whole bench's 1.15 mV there. The cause is not found yet.
+
+The REF-settling bench runs two copies of the differencer, each with its own bias block (so its own
+REF divider and 20 pF), phase drivers and 2 pF load, through four 1 ms production bins from
+piecewise-linear phase sources: the 16 active ticks of each bin, then tick 15's state held. One
+copy's output bucket drops 0.5 V in bin 1, which gives OUT - REF of +1.0 V, and the other's stays
+put. Its row holds the outputs of bin 2 (the 1 ms bin after the large output) and bin 3, each
+against the other copy's, within the same 0.3 mV. REF may move by a few mV during the reset, but any
+error left on it when RST opens at the end of tick 1, which is also when C2's plate leaves it,
+reaches OUT with the gain C1/C2 of about 2, so REF must then be back within 0.15 mV. REF peaked at
+2.1 to 3.1 mV and was back within 0.013 to 0.051 mV (`ref_step_mv`), and bin 3 was within 0.023 mV.
+Bin 2 misses at every corner: the reset's kick moves the PBO line that the follower shares with the
+OTA, and the follower's output is still settling when RST opens (see the design failures, "Start-up
+and settling after a large output"). The error needs an output that slews the OTA: after outputs of
++134 and -134 mV it was 0.002 and 0.024 mV at tt in a scratch copy. The deck caps its steps at 10 us
+for the held ticks, and each run took 38 to 51 CPU-seconds. At a 20 ns cap bin 2 read 0.22 mV less
+low at tt.
 
 The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
 `doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
@@ -205,6 +238,8 @@ the clock by 12 ns, longer than the benches' 10 ns step cap, and reach the macro
 | memory | the array, mirrors and conveyors | `bit_errors` of a pattern and its complement |
 | shifter | the level shifters with their drivers, 0 and 70 C, both supply extremes | swing and delay (design check, no row) |
 | diff_offset | the differencer at zero input | `zero_out_mv` |
+| long_reset | `scripts/long_reset.tcl`: the line path (bias, shield bias, 16 conveyors on empty columns, fat zero, line, differencer, drivers) held in reset for 10 ms without the clock, then released from that state with the sequencer through the clear, 18 warm-up bins and bins 18 to 27 at zero input | `startup_mv`, the largest departure of bins 18 to 20 from the mean of bins 25 to 27; `first_valid_mv`, `steady_mv`; bucket extremes at the release and after the clear |
+| ref_settling | two differencers with their own bias blocks, REF dividers and drivers, four 1 ms production bins from PWL phase sources, one output bucket dropping 0.5 V in bin 1 | `error_mv`, the worse of bins 2 and 3 against the copy whose bucket stays put; `ref_step_mv` where C2's plate leaves REF in bin 2, `ref_peak_mv` |
 
 One column-wire estimate (`circuits/column_wire.sp`, 260 fF for the longest run from the array to
 its conveyor) loads the columns of the conveyor, staircase and tap benches. The array, the memory
