@@ -261,7 +261,7 @@ tests are in `tests/`.
 | circuits/ | one subcircuit a file; leaf cells are listed in `signoff/correlator.toml`, the array, line, differencer, driver and top levels are included by the benches |
 | benches/ | ngspice testbenches, their shared includes and the generated stimulus |
 | rtl/ | the sequencer |
-| scripts/ | measurements, the whole-macro and trim commands, the output-noise estimate, the stimulus generator, the convergence record |
+| scripts/ | measurements, the whole-macro, long-reset and trim commands, the output-noise estimate, the stimulus generator, the convergence record |
 | tests/ | tcltest and Icarus tests, and the cases that the benches run (tests/cases/) |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review, design failures, recorded results (`doc/results/`) |
