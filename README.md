@@ -85,7 +85,7 @@ with every sequencer output low and without the clock, so the quiet circuit take
 us, and its release deck starts from every node voltage that the hold deck left (as `.ic` lines),
 runs the sequencer from 2 us before the release, and samples OUT - REF at the end of bins 17 to 27
 at zero input. The bench leaves out the template array and the channel mirrors, which carry no
-current at zero input, and took 11.1 to 11.9 CPU-minutes a corner. Its row holds the first valid
+current at zero input, and took 11.1 to 12.1 CPU-minutes a corner. Its row holds the first valid
 bins (18 to 20) within 0.3 mV of the mean of bins 25 to 27, the share of the fixed residual terms in
 the dynamic-range budget: 40 dB of a 120 mV full scale leaves 1.2 mV for residual and noise
 together. At the release the buckets sit at 42 to 76 mV, and the clear fills them. Bin 17, still
