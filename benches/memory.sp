@@ -46,89 +46,89 @@ xmirror8 in8 g8 casn 0 chan_mirror
 * drive the word lines through the pins
 * Odd channel rows hold one word and even rows its complement, so each phase writes four rows
 * at once and every bit line driver carries four cells.
-* The drivers are tanh edges of 10 ns rather than PWL corners, because every corner restarts
-* the time step and the writes would take most of the run.
-bwl1 wldrive1 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-6.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4635e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4755e-05)/4.545e-09)))
+* The host drives them like a small logic cell, 1 ns edges through 2 kOhm. On 10 ns edges the
+* latches flipped inside one solver step at ff_low and ff_cold, and the run stopped there.
+vwl1 wldrive1 0 pwl(0 0 5.345e-07 0 5.355e-07 {vdd} 6.545e-07 {vdd} 6.555e-07 0 1.46345e-05 0 1.46355e-05 {vdd} 1.47545e-05 {vdd} 1.47555e-05 0)
 rwl1 wldrive1 wl1 2k
-bwl2 wldrive2 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-8.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4835e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4955e-05)/4.545e-09)))
+vwl2 wldrive2 0 pwl(0 0 7.345e-07 0 7.355e-07 {vdd} 8.545e-07 {vdd} 8.555e-07 0 1.48345e-05 0 1.48355e-05 {vdd} 1.49545e-05 {vdd} 1.49555e-05 0)
 rwl2 wldrive2 wl2 2k
-bwl3 wldrive3 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-6.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4635e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4755e-05)/4.545e-09)))
+vwl3 wldrive3 0 pwl(0 0 5.345e-07 0 5.355e-07 {vdd} 6.545e-07 {vdd} 6.555e-07 0 1.46345e-05 0 1.46355e-05 {vdd} 1.47545e-05 {vdd} 1.47555e-05 0)
 rwl3 wldrive3 wl3 2k
-bwl4 wldrive4 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-8.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4835e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4955e-05)/4.545e-09)))
+vwl4 wldrive4 0 pwl(0 0 7.345e-07 0 7.355e-07 {vdd} 8.545e-07 {vdd} 8.555e-07 0 1.48345e-05 0 1.48355e-05 {vdd} 1.49545e-05 {vdd} 1.49555e-05 0)
 rwl4 wldrive4 wl4 2k
-bwl5 wldrive5 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-6.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4635e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4755e-05)/4.545e-09)))
+vwl5 wldrive5 0 pwl(0 0 5.345e-07 0 5.355e-07 {vdd} 6.545e-07 {vdd} 6.555e-07 0 1.46345e-05 0 1.46355e-05 {vdd} 1.47545e-05 {vdd} 1.47555e-05 0)
 rwl5 wldrive5 wl5 2k
-bwl6 wldrive6 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-8.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4835e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4955e-05)/4.545e-09)))
+vwl6 wldrive6 0 pwl(0 0 7.345e-07 0 7.355e-07 {vdd} 8.545e-07 {vdd} 8.555e-07 0 1.48345e-05 0 1.48355e-05 {vdd} 1.49545e-05 {vdd} 1.49555e-05 0)
 rwl6 wldrive6 wl6 2k
-bwl7 wldrive7 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-6.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4635e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4755e-05)/4.545e-09)))
+vwl7 wldrive7 0 pwl(0 0 5.345e-07 0 5.355e-07 {vdd} 6.545e-07 {vdd} 6.555e-07 0 1.46345e-05 0 1.46355e-05 {vdd} 1.47545e-05 {vdd} 1.47555e-05 0)
 rwl7 wldrive7 wl7 2k
-bwl8 wldrive8 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.35e-07)/4.545e-09)) - 0.5*(1+tanh((time-8.55e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4835e-05)/4.545e-09)) - 0.5*(1+tanh((time-1.4955e-05)/4.545e-09)))
+vwl8 wldrive8 0 pwl(0 0 7.345e-07 0 7.355e-07 {vdd} 8.545e-07 {vdd} 8.555e-07 0 1.48345e-05 0 1.48355e-05 {vdd} 1.49545e-05 {vdd} 1.49555e-05 0)
 rwl8 wldrive8 wl8 2k
 
 * drive the bit lines through the pins
-bbl1 bldrive1 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl1 bldrive1 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl1 bldrive1 bl1 2k
-bblb1 blbdrive1 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb1 blbdrive1 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb1 blbdrive1 blb1 2k
-bbl2 bldrive2 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl2 bldrive2 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl2 bldrive2 bl2 2k
-bblb2 blbdrive2 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb2 blbdrive2 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb2 blbdrive2 blb2 2k
-bbl3 bldrive3 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl3 bldrive3 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl3 bldrive3 bl3 2k
-bblb3 blbdrive3 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb3 blbdrive3 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb3 blbdrive3 blb3 2k
-bbl4 bldrive4 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl4 bldrive4 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl4 bldrive4 bl4 2k
-bblb4 blbdrive4 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb4 blbdrive4 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb4 blbdrive4 blb4 2k
-bbl5 bldrive5 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl5 bldrive5 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl5 bldrive5 bl5 2k
-bblb5 blbdrive5 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb5 blbdrive5 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb5 blbdrive5 blb5 2k
-bbl6 bldrive6 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl6 bldrive6 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl6 bldrive6 bl6 2k
-bblb6 blbdrive6 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb6 blbdrive6 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb6 blbdrive6 blb6 2k
-bbl7 bldrive7 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl7 bldrive7 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl7 bldrive7 bl7 2k
-bblb7 blbdrive7 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb7 blbdrive7 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb7 blbdrive7 blb7 2k
-bbl8 bldrive8 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl8 bldrive8 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl8 bldrive8 bl8 2k
-bblb8 blbdrive8 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb8 blbdrive8 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb8 blbdrive8 blb8 2k
-bbl9 bldrive9 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl9 bldrive9 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl9 bldrive9 bl9 2k
-bblb9 blbdrive9 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb9 blbdrive9 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb9 blbdrive9 blb9 2k
-bbl10 bldrive10 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl10 bldrive10 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl10 bldrive10 bl10 2k
-bblb10 blbdrive10 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb10 blbdrive10 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb10 blbdrive10 blb10 2k
-bbl11 bldrive11 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl11 bldrive11 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl11 bldrive11 bl11 2k
-bblb11 blbdrive11 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb11 blbdrive11 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb11 blbdrive11 blb11 2k
-bbl12 bldrive12 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl12 bldrive12 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl12 bldrive12 bl12 2k
-bblb12 blbdrive12 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb12 blbdrive12 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb12 blbdrive12 blb12 2k
-bbl13 bldrive13 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl13 bldrive13 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl13 bldrive13 bl13 2k
-bblb13 blbdrive13 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb13 blbdrive13 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb13 blbdrive13 blb13 2k
-bbl14 bldrive14 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl14 bldrive14 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl14 bldrive14 bl14 2k
-bblb14 blbdrive14 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb14 blbdrive14 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb14 blbdrive14 blb14 2k
-bbl15 bldrive15 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl15 bldrive15 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rbl15 bldrive15 bl15 2k
-bblb15 blbdrive15 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb15 blbdrive15 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rblb15 blbdrive15 blb15 2k
-bbl16 bldrive16 0 v = {vdd}*(0 + 0.5*(1+tanh((time-5.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) + 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vbl16 bldrive16 0 pwl(0 0 5.045e-07 0 5.055e-07 {vdd} 7.045e-07 {vdd} 7.055e-07 0 1.48045e-05 0 1.48055e-05 {vdd})
 rbl16 bldrive16 bl16 2k
-bblb16 blbdrive16 0 v = {vdd}*(0 + 0.5*(1+tanh((time-7.05e-07)/4.545e-09)) - 0.5*(1+tanh((time-1.4805e-05)/4.545e-09)))
+vblb16 blbdrive16 0 pwl(0 0 7.045e-07 0 7.055e-07 {vdd} 1.48045e-05 {vdd} 1.48055e-05 0)
 rblb16 blbdrive16 blb16 2k
 
 xarray g1 g2 g3 g4 g5 g6 g7 g8 casn col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 blb16 vdd 0 template_array
@@ -202,6 +202,14 @@ vcol16 bkt16 0 2.0
 save i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vcol8) i(vcol9) i(vcol10) i(vcol11) i(vcol12) i(vcol13) i(vcol14) i(vcol15) i(vcol16)
 tran 10n 2.86e-05 0 100n
 
+* note where the transient stopped
+* linearize fills the whole requested span even after an aborted run, so the run's own last
+* time point decides.
+set complete = 0
+if time[length(time) - 1] >= 2.859e-05
+  set complete = 1
+end
+
 * resample the column currents on the 10 ns grid
 linearize i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vcol8) i(vcol9) i(vcol10) i(vcol11) i(vcol12) i(vcol13) i(vcol14) i(vcol15) i(vcol16)
 
@@ -268,7 +276,7 @@ end
 * print the count and the margins only after a complete transient
 let ones_na = ones_min * 1e9
 let zeros_na = zeros_max * 1e9
-if length(time) >= 2861
+if $complete = 1
   echo "bit_errors = $&errors"
   echo "ones_min_na = $&ones_na"
   echo "zeros_max_na = $&zeros_na"
