@@ -9,7 +9,7 @@ COSIM := $(BUILD)/rtl/sequencer.so
 CASES := whole power tap staircase trim
 STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
 
-.PHONY: all rtl stimulus sim power trim staircase unit test mismatch convergence convergence-line convergence-whole run-times clean
+.PHONY: all rtl stimulus sim power trim staircase unit test mismatch crossed convergence convergence-line convergence-whole run-times clean
 
 all: rtl
 
@@ -80,6 +80,26 @@ mismatch: rtl
 	  tclsh scripts/measure.tcl offsets $(BUILD)/signoff/correlator.sim.diff_offset/spec/diff_offset; } \
 	  > doc/results/diff_offset.txt
 	@cat doc/results/diff_offset.txt
+
+# Run the short benches once at the crossed corners of signoff/crossed.toml
+# That configuration includes no locked limits, so only its rows are run, and the verdict is
+# PARTIAL at best. A failed run is recorded, not dropped.
+crossed: rtl
+	@mkdir -p doc/results
+	-$(SIGNOFF) run signoff/crossed.toml --only spec -j 2 --out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1
+	{ echo "# Short benches at the crossed corners, schematic, nominal without mismatch (make crossed)"; \
+	  echo "# Run: ota, conveyor, fatzero, memory, cte, tap, shifter and diff_offset at the eight corners"; \
+	  echo "# of signoff/crossed.toml, judged by its own rows. Not run here: the whole, staircase, power"; \
+	  echo "# and trim benches, mismatch samples, and the five locked corners (signoff/correlator.toml)."; \
+	  echo "# The tap_gain, shifter_swing and diff_offset rows are design bounds of the project, not of"; \
+	  echo "# the specification."; \
+	  echo; cat $(BUILD)/crossed/spec/table.md; \
+	  echo; echo "Each row at each corner"; echo; cat $(BUILD)/crossed/spec/values.csv; \
+	  echo; echo "Level-shifter delays at each corner (no row)"; echo; \
+	  grep -E "^(delay_max_ns|line_delay_max_ns) =" $(BUILD)/crossed/spec/shifter/*/run.log \
+	    | sed -e 's|.*/shifter/||' -e 's|/run.log:| |'; \
+	  echo; grep -E "^(PASS|FAIL|ERROR|N/A|SIGNOFF|  )" $(BUILD)/crossed.log; } > doc/results/crossed.txt
+	@cat doc/results/crossed.txt
 
 # Record how far the figures move at a decade tighter tolerance and half the step cap
 # Each bench is recorded even when the other fails.

@@ -47,7 +47,7 @@ xmirror8 in8 g8 casn 0 chan_mirror
 * Odd channel rows hold one word and even rows its complement, so each phase writes four rows
 * at once and every bit line driver carries four cells.
 * The host drives them like a small logic cell, 1 ns edges through 2 kOhm. On 10 ns edges the
-* latches flipped inside one solver step at ff_low and ff_cold, and the run stopped there.
+* runs at ff_low and ff_cold stopped with 'timestep too small' on a word-line rise.
 vwl1 wldrive1 0 pwl(0 0 5.345e-07 0 5.355e-07 {vdd} 6.545e-07 {vdd} 6.555e-07 0 1.46345e-05 0 1.46355e-05 {vdd} 1.47545e-05 {vdd} 1.47555e-05 0)
 rwl1 wldrive1 wl1 2k
 vwl2 wldrive2 0 pwl(0 0 7.345e-07 0 7.355e-07 {vdd} 8.545e-07 {vdd} 8.555e-07 0 1.48345e-05 0 1.48355e-05 {vdd} 1.49545e-05 {vdd} 1.49555e-05 0)

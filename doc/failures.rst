@@ -199,3 +199,32 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        worst margin is 49.6 degrees, at ff_hot with no column current. The memory bench with it in
        the array and with compliant bias sources stopped at sf_cold under gear, so the array, memory
        and cte keep their earlier loads for now (pending).
+
+Crossed corners
+---------------
+
+Failures met in the short benches at the crossed corners of ``signoff/crossed.toml``
+(``make crossed``), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``Timestep too small`` on PBC at 14.83 us in the memory bench at ff_low and ff_cold, which
+       the bench printed as 64 bit errors
+     - The word and bit lines were tanh edges of 10 ns. Both runs stopped 0.5 ns before the middle
+       of the even rows' word-line rise in the second write. This is the stop of the tap bench's
+       writes on 20 ns ramps, where a latch flipped inside one solver step, though the flip was not
+       probed here. The bench then read the columns after
+       ``linearize``, which fills the whole requested span even after an aborted run, so its check
+       on the number of points passed, and the 64 ones of the slots after the stop counted as
+       errors.
+     - The host drives the word and bit lines with 1 ns PWL edges through 2 kOhm, as in the tap
+       and staircase cases. Both corners then ran to their end with no bit error, and so did the
+       five locked corners. The smallest 1 read 114.0 nA (ff_hot) at the locked corners and
+       112.0 nA (ff_cold) at the crossed ones, against a threshold of 62.5 nA. The bench prints
+       its figures only when the run's own last time point reaches the stop time, and a copy with
+       the old edges at ff_low then printed none.

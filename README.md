@@ -97,6 +97,21 @@ most 6.5 ns of shifter delay (13.1 ns with the driver and its load) at ss_cold, 
 VDDD 1.08 and 1.32 V against VDD 3.0 and 3.6 V. That figure comes from an earlier run and was not
 repeated for this table.
 
+The short benches also run once at eight crossed corners that the specification's ranges allow
+beside the five locked ones (`make crossed`, `signoff/crossed.toml`, recorded in
+`doc/results/crossed.txt`, schematic, nominal, outside CI): ss at 70 C and at 3.6 V, ff at 3.0 V
+and 70 C and at 0 C, sf hot, fs cold, and ss with the fast resistors and capacitors and ff with the
+slow ones. Every row there is met. The OTA's margin reads 79.3 to 81.9 degrees, the conveyor's
+49.7 degrees at its worst (ff_low, bleed alone), the fat zero's 86.4 degrees or more, the charge
+transfer 99.43 % (ss_hot) to 99.84 %, and the memory has no bit error once its bench writes on 1 ns
+edges (see `doc/failures.rst`). The level shifters keep their full swing with at most 13.1 ns of
+line delay (ss). The tap gain follows the capacitor corner, from 54.7 mV (ff_slow_rc) to 66.8 mV
+(ss_fast_rc), inside the trim's 16 % about the 60.2 mV of tt. The differencer's zero-input output
+stays within the residual budget's 0.3 mV at the crossed corners (-0.28 to 0.28 mV), but single
+`signoff sim` runs of the same bench at the locked corners read 0.33 mV at ss_cold and -0.36 mV at
+ff_hot. The boosted empty bucket passes VDD itself at 3.0 V and 70 C (3.15 V at ff_low, see the
+pending list). The whole, staircase, power and trim benches were not run at these corners.
+
 ## Set-up and use
 
 The machine needs ngspice 45 with XSPICE and its `verilator_shim.cpp` (found under
@@ -126,6 +141,7 @@ make test
 | `make trim` | the trim sweep at the typical corner (kept out of `make test`, see below) |
 | `make convergence` | the convergence records of the benches' simulator options, in `doc/results/convergence.txt` (tap, cte) and `doc/results/convergence_whole.txt` |
 | `make mismatch` | the differencer's zero-input output over 30 mismatch samples, in `doc/results/diff_offset.txt` |
+| `make crossed` | the short benches once at the crossed corners of `signoff/crossed.toml`, in `doc/results/crossed.txt` (outside CI) |
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
 
 The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench. Two
