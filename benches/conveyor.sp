@@ -10,7 +10,7 @@ Cibc IBC 0 0.2p
 Cibo IBO 0 0.2p
 Vvgg VGGPIN 0 2.4
 Rvgg VGGPIN VGG 10k
-Xbias VDD 0 VGG IBC IBO NBC PBC NBO PBO REF bias
+Xbias VDD 0 VGG IBC IBO NBC PBC NBO PBO PBF REF bias
 Xcasc VDD 0 NBC PBC CASN casc_bias
 
 * channel input, the column current with every bit set

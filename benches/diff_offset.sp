@@ -9,10 +9,18 @@ vcore vddd 0 pwl(0 0 0.5u {vddd})
 vgate vgg_pin 0 pwl(0 0 0.5u 2.4)
 rgate vgg_pin vgg 10k
 xgatecap vgg 0 cap_cmim w=115u l=115u
-inbo vdd nbo pwl(0 0 0.5u 1u)
-xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
 ipbo pbo 0 pwl(0 0 0.5u 1u)
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
+
+* OTA nMOS line, copied from PBO as in the bias block
+xsinkcopy sink_diode pbo vdd vdd sg13_hv_pmos w=4u l=2u
+xnbo sink_diode sink_diode 0 0 sg13_hv_nmos w=2u l=2u
+xnbofilter sink_diode nbo 0 rhigh w=0.5u l=20u
+xnbocap nbo 0 cap_cmim w=10u l=10u
+
+* follower line, apart from the OTA's as in the bias block
+ipbf pbf 0 pwl(0 0 0.5u 1u)
+xpbf pbf pbf vdd vdd sg13_hv_pmos w=4u l=2u
 
 * REF divider with its decoupling
 vsensehigh vdd refhigh 0
@@ -39,7 +47,7 @@ rquiet quiet 0 1k
 
 * drivers and differencer, trim at its nominal code 16
 xdrivers quiet quiet quiet rstd rstrd smpd quiet quiet p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb vddd vgg vdd 0 phase_drivers
-xdiff ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 vdd nbo pbo vdd 0 differencer
+xdiff ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 vdd nbo pbo pbf vdd 0 differencer
 xload out 0 cap_cmim w=36.46u l=36.46u
 
 * output bucket held at rest by the bench

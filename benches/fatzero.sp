@@ -10,7 +10,7 @@ Cibc IBC 0 0.2p
 Cibo IBO 0 0.2p
 Vvgg VGGPIN 0 2.4
 Rvgg VGGPIN VGG 10k
-Xbias VDD 0 VGG IBC IBO NBC PBC NBO PBO REF bias
+Xbias VDD 0 VGG IBC IBO NBC PBC NBO PBO PBF REF bias
 
 * phi3 lines, low at rest and high while the fat zero fills A1
 .param take=0

@@ -3,10 +3,18 @@ OTA loop gain with the differencer network
 
 * supply and bias references, 1 uA each
 vsupply vdd 0 {vdd}
-binbo vdd nbo i=1u*tanh((v(vdd)-v(nbo))/0.2)
-xnbo nbo nbo 0 0 sg13_hv_nmos w=2u l=2u
 bipbo pbo 0 i=1u*tanh(v(pbo)/0.2)
 xpbo pbo pbo vdd vdd sg13_hv_pmos w=4u l=2u
+
+* OTA nMOS line, copied from PBO as in the bias block
+xsinkcopy sink_diode pbo vdd vdd sg13_hv_pmos w=4u l=2u
+xnbo sink_diode sink_diode 0 0 sg13_hv_nmos w=2u l=2u
+xnbofilter sink_diode nbo 0 rhigh w=0.5u l=20u
+xnbocap nbo 0 cap_cmim w=10u l=10u
+
+* follower line, apart from the OTA's as in the bias block
+bipbf pbf 0 i=1u*tanh(v(pbf)/0.2)
+xpbf pbf pbf vdd vdd sg13_hv_pmos w=4u l=2u
 
 * REF divider with its decoupling
 xrefhi vdd ref 0 rhigh w=0.5u l=680u
@@ -40,7 +48,7 @@ xbucket ob 0 cap_cmim w=51.6u l=51.6u
 * differencer network and OTA with the loop probe at the inverting input
 * The large inductor closes the loop at DC only, so the floating summing node of the hold
 * and sample states has an operating point.
-xnetwork ob sum out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 pbo vdd 0 diff_network
+xnetwork ob sum out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 pbf vdd 0 diff_network
 xamp ref inn out nbo pbo vdd 0 ota
 vinject probe sum dc 0 ac 0
 vsense probe inn dc 0

@@ -46,17 +46,17 @@ rbucketz bucketz_drive obz 10k
 xbucketz obz 0 cap_cmim w=51.6u l=51.6u
 
 * large copy: bias block with its REF divider, drivers, differencer and pin load
-xbiasl vdd 0 vgg ibcl ibol nbcl pbcl nbol pbol refl bias
+xbiasl vdd 0 vgg ibcl ibol nbcl pbcl nbol pbol pbfl refl bias
 xdriversl quiet quiet quiet rstd rstrd smpd quiet quiet p1l p2l t1l t2l p3l p3bl rstl rstbl rstrl rstrbl smpl smpbl
 + vddd vgg vdd 0 phase_drivers
-xdiffl obl outl refl rstl rstbl rstrl rstrbl smpl smpbl 0 0 0 0 vdd nbol pbol vdd 0 differencer
+xdiffl obl outl refl rstl rstbl rstrl rstrbl smpl smpbl 0 0 0 0 vdd nbol pbol pbfl vdd 0 differencer
 coutl outl 0 2p
 
 * zero copy
-xbiasz vdd 0 vgg ibcz iboz nbcz pbcz nboz pboz refz bias
+xbiasz vdd 0 vgg ibcz iboz nbcz pbcz nboz pboz pbfz refz bias
 xdriversz quiet quiet quiet rstd rstrd smpd quiet quiet p1z p2z t1z t2z p3z p3bz rstz rstbz rstrz rstrbz smpz smpbz
 + vddd vgg vdd 0 phase_drivers
-xdiffz obz outz refz rstz rstbz rstrz rstrbz smpz smpbz 0 0 0 0 vdd nboz pboz vdd 0 differencer
+xdiffz obz outz refz rstz rstbz rstrz rstrbz smpz smpbz 0 0 0 0 vdd nboz pboz pbfz vdd 0 differencer
 coutz outz 0 2p
 
 .control

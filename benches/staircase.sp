@@ -7,7 +7,7 @@ hound-correlator staircase through column 16 and the whole line, alone and under
 .include benches/include/staircase_stimulus.inc
 
 * Bias
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo pbf ref bias
 xcascode vdd 0 nbc pbc casn casc_bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
@@ -110,7 +110,7 @@ xfatzero a1 p3 p3b nbc pbc vdd 0 fatzero
 xline a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 ob p1 p2 t1 t2 vsh vdd 0 bbd_line
 
 * Differencer at trim code 16
-xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer
+xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo pbf vdd 0 differencer
 rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
 rtrim2 0 trim2 10k

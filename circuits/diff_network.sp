@@ -1,8 +1,8 @@
 * Differencer switches and capacitors
-.subckt diff_network OB SUM OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PBO VDD VSS
+.subckt diff_network OB SUM OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PBF VDD VSS
 
 * follower and sampler
-xfollow OB follow PBO VDD VSS follower
+xfollow OB follow PBF VDD VSS follower
 xsampler follow plate SMP SMPB VDD VSS tgate wn=2u wp=4u
 
 * C1 and C2 with its trim, bottom plates on the driven side

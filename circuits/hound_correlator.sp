@@ -8,7 +8,7 @@
 + REF PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D
 
 * Bias lines
-xbias VDD VSS VGG IBC IBO NBC PBC NBO PBO REF bias
+xbias VDD VSS VGG IBC IBO NBC PBC NBO PBO PBF REF bias
 xcascode VDD VSS NBC PBC CASN casc_bias
 xshield VDD VSS VGG NBC PBC VSH shield_bias
 
@@ -56,7 +56,7 @@ xline A1 A2 A3 A4 A5 A6 A7 A8 A9 A10
 + T2 VSH VDD VSS bbd_line
 
 * Differencer
-xdifferencer OB OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NBO PBO VDD VSS differencer
+xdifferencer OB OUT REF RST RSTB RSTR RSTRB SMP SMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NBO PBO PBF VDD VSS differencer
 
 * Phase drivers
 xdrivers PHI1D PHI2D PHI3D RSTD RSTRD SMPD TG1D TG2D P1 P2 T1 T2 P3 P3B RST RSTB RSTR RSTRB SMP SMPB

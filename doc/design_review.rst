@@ -122,9 +122,10 @@ on the pending list in ``signoff/pending``.
        empties into the OTA. The plate goes to REF in tick 1 only, and REF supplies just C2 times the
        offset. A scratch run of the differencer with REF recovering in about 2 us, standing in for a
        production bin, gave -0.18 mV after a +1 V output (-2.7 mV with a separate divider in tick 0).
-       The ``ref_settling`` bench confirms REF (back within 0.05 mV when C2's plate leaves it) but
-       finds the 1 ms bin after a +1 V output 8.3 to 9.9 mV low, because the reset's kick moves
-       the PBO line that the follower shares with the OTA (pending).
+       The ``ref_settling`` bench confirms REF (back within 0.09 mV when C2's plate leaves it). The
+       1 ms bin after a +1 V output read 8.3 to 9.9 mV low while the follower shared the PBO line
+       with the OTA. With separate bias lines for the follower and the OTA it reads within 0.16 mV
+       at the five corners.
      - ``ref_settling`` bench (``ref_settling_error``, 0.3 mV), ``whole`` bench at the test bin
    * - 17
      - Nonlinearity, dynamic range and charge-transfer efficiency are required extracted, but only single

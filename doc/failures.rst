@@ -281,14 +281,23 @@ Start-up and settling after a large output
    * - The 1 ms bin after a +1 V output read 8.3 to 9.9 mV low at the five corners (``ref_settling``)
      - In tick 0 RST closes OUT, still 1 V above REF, onto the summing node, which jumps by about
        0.5 V and, through C1, drives the plate and the follower's output up by about 0.3 V. The
-       OTA slews back, and the follower's current source and the OTA's tail, whose gates both sit
-       on PBO, kick that line by about 13 mV. PBO takes about 0.5 us to settle, and the follower's
+       OTA slews back and kicks its bias lines, PBO by about 13 mV and NBO by about 20 mV, and the
+       follower's current source sat on PBO. PBO takes about 0.5 us to settle, and the follower's
        output moves with it, so the plate still rises by 3.3 mV between the end of RST and the end
        of SMP, and C1 puts that onto C2. REF is back within 0.05 mV when C2's plate leaves it. After
        outputs of +134 and -134 mV, where the OTA does not slew, the error was only 0.002 and
        0.024 mV (tt).
-     - Not fixed yet (pending). In a scratch copy of the bench at tt, a PBO diode of its own for the
-       follower cut the error to 0.32 mV, one for the OTA alone to 2.1 mV, and both to 0.07 mV.
+     - The bias block gives the follower's source a pMOS line of its own (PBF), a second 1 uA copy
+       of the IBO gate line, and the OTA's sinks an nMOS diode of their own (NBO), fed from PBO. The
+       OTA's kicks then stay on PBO and NBO, and the IBO reference moves by about 0.01 mV (a probed
+       copy of the deck at tt). With the follower's line alone, copied from the NBO that the sinks
+       kick, the error was still 7.3 mV at tt. The two lines add 2 uA from VDD (6.6 uW at 3.3 V).
+       Length modulation in the two mirrors leaves NBO 8.5 mV above the IBO diode at tt, so the
+       sinks carry about 10 % more than before, and the OTA and differencer-offset testbenches now
+       copy NBO from PBO in the same way. A sink diode 10 % wider, which puts NBO back at the IBO
+       level, gave 0.15 to 0.24 mV and a 16 mV output in both copies at fs_hot, so the diode was
+       kept at 2 um. The 1 ms bin now reads 0.050 (tt), 0.019 (ss_cold), 0.099 (ff_hot), 0.154
+       (sf_cold) and -0.093 mV (fs_hot) off the zero copy, in ``signoff sim`` runs of the schematic.
    * - The first valid bin after a 10 ms reset carried 0.34 to 3.7 mV of the start-up at four
        corners (``long_reset``)
      - Not found yet. At the release the buckets sit at 42 to 76 mV, and the clear fills them.

@@ -1,7 +1,7 @@
 * Line path of the macro with empty columns
 
 * Bias lines
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo pbf ref bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
 * Empty columns, their conveyors and the fat zero
@@ -45,7 +45,7 @@ xfatzero a1 p3 p3b nbc pbc vdd 0 fatzero
 xline a1 a2 a3 a4 a5 a6 a7 a8 a9 a10
 + a11 a12 a13 a14 a15 a16 ob p1 p2 t1
 + t2 vsh vdd 0 bbd_line
-xdifferencer ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 vdd nbo pbo vdd 0 differencer
+xdifferencer ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 vdd nbo pbo pbf vdd 0 differencer
 xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb rstr rstrb smp smpb
 + vddd vgg vdd 0 phase_drivers
 cout out 0 2p

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vgate vgg 0 2.4
 iibc vdd ibc 1u
 iibo vdd ibo 1u
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo pbf ref bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
 * hold the switch lines in the read state
@@ -34,7 +34,7 @@ rrest rest ob 10G noisy=0
 rhold out xdiff.sum 10G noisy=0
 
 * connect the differencer and its load
-xdiff ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 trim4 nbo pbo vdd 0 differencer
+xdiff ob out ref rst rstb rstr rstrb smp smpb 0 0 0 0 trim4 nbo pbo pbf vdd 0 differencer
 cload out 0 2p
 
 * drive test currents into the bucket and REF

@@ -1,6 +1,6 @@
 * Tap 16 path: channels, one column, its conveyor and a two-stage line
 * Bias
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo pbf ref bias
 xcascode vdd 0 nbc pbc casn casc_bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 

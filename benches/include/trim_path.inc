@@ -1,6 +1,6 @@
 * Tap 16 path with the differencer
 * Bias
-xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo ref bias
+xbias vdd 0 vgg ibc ibo nbc pbc nbo pbo pbf ref bias
 xcascode vdd 0 nbc pbc casn casc_bias
 xshield vdd 0 vgg nbc pbc vsh shield_bias
 
@@ -41,7 +41,7 @@ xdrivers phi1d phi2d phi3d rstd rstrd smpd tg1d tg2d p1 p2 t1 t2 p3 p3b rst rstb
 + vddd vgg vdd 0 phase_drivers
 
 * Differencer and its output load
-xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo vdd 0 differencer
+xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 trim4 nbo pbo pbf vdd 0 differencer
 cout out 0 2p
 
 * Settle REF before the line clear ends

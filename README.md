@@ -40,13 +40,13 @@ are not met, or not run, are listed with their reasons in `signoff/pending`, whi
 | cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
 | tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
 | trimmed_gain | within +/- 3 % | -0.73 % (tt, 70 C, 3.6 V) to +0.93 % (ss_cold, 0 C, 3.0 V), 2.07 points inside the limit at worst; codes 4 (ss_cold), 12 (sf_cold), 13 (tt, fs_hot) and 23 (ff_hot) | all five, each at 0 and 70 C and VDD 3.0 and 3.6 V | `signoff sim` of the schematic, trim |
-| ota_phase_margin | at least 55 degrees | 80.1 (sf_cold) to 81.3 degrees (fs_hot) | all five | `signoff sim`, ota |
+| ota_phase_margin | at least 55 degrees | 80.2 (sf_cold) to 81.4 degrees (fs_hot) | all five | `signoff sim`, ota |
 | conveyor_phase_margin | at least 45 degrees | 49.6 (ff_hot) to 54.4 degrees (ss_cold), the bleed-only case the worst | all five | `signoff sim`, conveyor |
 | fatzero_phase_margin (own row) | at least 45 degrees | 86.4 (ff_hot) to 87.0 degrees (ss_cold) | all five | `signoff sim`, fatzero |
 | template_memory | 0 bit errors | 0 at every corner | all five | `signoff sim`, memory |
 | power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
 | long_reset_startup (own row) | at most 0.3 mV | 0.64 mV at tt, 1.40 mV at ss_cold, 0.34 mV at ff_hot, 0.27 mV at sf_cold, 3.68 mV at fs_hot; missed at four corners | all five | `signoff sim`, long_reset (line path, no array) |
-| ref_settling_error (own row) | at most 0.3 mV | 9.16 mV at tt, 9.88 mV at ss_cold, 8.34 mV at ff_hot, 8.54 mV at sf_cold, 9.49 mV at fs_hot, all low; missed at every corner | all five | `signoff sim`, ref_settling |
+| ref_settling_error (own row) | at most 0.3 mV | 0.050 mV at tt, 0.019 mV at ss_cold, 0.099 mV at ff_hot, 0.154 mV at sf_cold, 0.093 mV at fs_hot | all five | `signoff sim` of the schematic, ref_settling |
 | model rows, sequencer rows | | not built yet | | |
 
 The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and its
@@ -103,13 +103,11 @@ put. Its row holds the outputs of bin 2 (the 1 ms bin after the large output) an
 against the other copy's, within the same 0.3 mV. REF may move by a few mV during the reset, but any
 error left on it when RST opens at the end of tick 1, which is also when C2's plate leaves it,
 reaches OUT with the gain C1/C2 of about 2, so REF must then be back within 0.15 mV. REF peaked at
-2.1 to 3.1 mV and was back within 0.013 to 0.051 mV (`ref_step_mv`), and bin 3 was within 0.023 mV.
-Bin 2 misses at every corner: the reset's kick moves the PBO line that the follower shares with the
-OTA, and the follower's output is still settling when RST opens (see the design failures, "Start-up
-and settling after a large output"). The error needs an output that slews the OTA: after outputs of
-+134 and -134 mV it was 0.002 and 0.024 mV at tt in a scratch copy. The deck caps its steps at 10 us
-for the held ticks, and each run took 38 to 51 CPU-seconds. At a 20 ns cap bin 2 read 0.22 mV less
-low at tt.
+1.2 to 2.0 mV and was back within 0.061 to 0.085 mV (`ref_step_mv`). Bin 2 was within 0.154 mV
+(sf_cold) and bin 3 within 0.023 mV. Only an output that slews the OTA disturbs bin 2, because the
+slewing OTA kicks its bias lines, and the follower has a pMOS line of its own for that reason (see
+the design failures, "Start-up and settling after a large output"). The deck caps its steps at
+10 us for the held ticks, and each run took 50 to 83 seconds of analysis.
 
 The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
 `doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
