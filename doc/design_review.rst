@@ -180,7 +180,10 @@ on the pending list in ``signoff/pending``.
      - The whole bench takes full scale from its gain fit and the residual from zero bins after the
        warm-up pass and after its event's pass, and adds the rms noise at OUT from a ``.noise``
        simulation of the output path and the line's transfer noise at the corner. The residual
-       bench is gone.
+       bench is gone. The residual that this showed has two causes, both found in the whole
+       deck: REF still settling from power-up at ss_cold (its divider legs are now halved), and
+       VSH's recovery from the plate kicks, which every bucket follows through its shield's channel
+       and which the reset and the end-of-bin sample see at different points (not mended yet).
      - ``whole`` bench (``dr_db``, ``residual_mv``, ``noise_est_mv``) at every corner
    * - 23
      - The input pin sits at the unit's VGS, so the bench's 100 MOhm source takes 3 to 7 nA of a

@@ -217,10 +217,15 @@ Each failure met while the circuits were brought up, with its cause and the fix.
        channel couples its bucket to VSH, and OB follows VSH at 2.2 %. OB still rises by about
        0.1 mV a tick at the end of the bin, and the reset (ticks 0 to 1) and the host's sample (end
        of the bin) read it at different points, which leaves about +0.63 mV at tt in every zero bin.
-     - REF's legs are halved (4 uA, about 4 us at tt). A 30 pF capacitor from VSH to VDD, which would
-       cut the kick and its slope at the sample, stopped the tt run with ``timestep too small`` at a
-       phi3 fall (84.15 us), and one to VGG stopped at power-up (0.15 us). The VSH mend is still to
-       be made (pending).
+     - REF's legs are halved (4 uA, about 4 us at tt), and bin 18 at ss_cold came down from
+       1.15 to 0.23 mV (``signoff sim`` of the whole bench). Three mends of VSH were tried in
+       copies of the whole deck and none is in the design: a 30 pF capacitor from VSH to VDD, to
+       cut the kick and its slope at the sample, stopped the tt run with ``timestep too small`` at
+       a phi3 fall (84.15 us); one to VGG stopped at power-up (0.15 us); and a pMOS follower in weak
+       inversion driving VSH from a quiet copy of its level (4 uA more) read -0.13 mV in bin 18 at
+       tt, kept cte at 99.61 to 99.78 % at the five corners and power at 316 uW, but stopped at
+       131.16 us, 14 ns after RST fell in bin 27. The whole deck's time-step stops at sequencer
+       edges have to be mended at their cause first (pending).
    * - The boosted empty bucket comes within 0.2 V of VDD
      - Every bucket rests near VR (about 1.55 V at ss_cold) and its plate lifts it by about half
        the supply, so the empty bucket reaches 2.99 V at ss_cold and 3.45 V at ff_hot in the cte

@@ -53,21 +53,25 @@ The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of t
 pass through the line, and two zero bins after it. In a sign-off run of this state on a clean clone
 its tt run took 2248 CPU-seconds of analysis, and the whole sign-off run took 59 minutes on 8 cores.
 The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
-(ss_cold) to 133 mV (ff_hot). The dynamic range misses at three corners. At tt and fs_hot the
-zero-bin residual grows bin by bin after the event's pass (0.16 mV in bin 18, 0.32 mV in bin 38 and
-0.65 mV in bin 39 at tt), and at ss_cold bin 18, the first judged bin, still carries 1.15 mV of the
-start-up. Neither cause has been found yet. The phi3 pulse widths at the pin move by up to 0.1 ns
-from bin to bin, which is the resolution of the pin waveform at the bench's reltol of 1e-3 (0.03 ns
-at the sign-off's reltol of 1e-4); the fat zero's 4 uA moves a packet by 0.4 fC (0.16 % of full
-scale) over 0.1 ns.
+(ss_cold) to 133 mV (ff_hot). The dynamic range misses where the zero-bin residual exceeds about 0.6
+mV. Two causes were found in a copy of the whole deck that wrote every bucket, REF, VSH and the bias
+lines. At ss_cold REF was still rising from power-up in bin 18, which the halved divider legs mend.
+At every corner the plate edges kick VSH by about 33 mV, VSH recovers over microseconds, and OB
+follows it at 2.2 % through the channel of its shield, so OB still drifts at the end of the bin and
+the reset and the host's sample read it at different points (about +0.63 mV at tt). A buffered VSH
+gave -0.13 mV in bin 18 at tt in a copy of the deck (0.16 mV before), but that run stopped with a
+time-step failure at a sequencer edge in bin 27, so it is not in the design yet. The phi3 pulse
+widths at the pin move by up to 0.1 ns from bin to bin, which is the resolution of the pin waveform
+at the bench's reltol of 1e-3 (0.03 ns at the sign-off's reltol of 1e-4); the fat zero's 4 uA moves
+a packet by 0.4 fC (0.16 % of full scale) over 0.1 ns.
 
 The staircase's largest deviation at tt, +0.22 % FS at the 518 nA level with the columns idle, comes from
 the 1 uA level reading 0.6 % low against the middle levels. In the floor bin after the 1 uA bin the
 conveyor's COL is still 5.6 mV below its settled level, and 2.3 fC (0.9 % FS) more than the floor
 charge reaches the bucket; pairing each rise with its fall halves that into the 1 uA step. The take
 charge also exceeds the static column current times 250 ns by 0.04 fC at 19 nA to 0.35 fC at
-518 nA. The 100 MOhm at the input pin takes 4.3 nA of the 10 nA floor and 0.34 nA (3.6 %) of the
-smallest step, but at most 0.06 % FS of the deviation; the transfer from A16 to OB adds 0.04 % FS
+518 nA. The 100 MOhm source that the benches used then took 4.3 nA of the 10 nA floor and 0.34 nA
+(3.6 %) of the smallest step, but at most 0.06 % FS of the deviation; the transfer from A16 to OB adds 0.04 % FS
 and a further 1.3 % of the smallest step, and the follower and differencer add less than 0.01 % FS.
 The fat zero is the same in every packet and leaves no trace in the steps. With columns 1 to 15 at
 full scale, A16 sits at 1.9 V instead of 2.8 V after the take, OB at 0.33 V instead of 1.23 V
