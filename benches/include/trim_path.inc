@@ -45,9 +45,9 @@ xdifferencer ob out ref rst rstb rstr rstrb smp smpb trim0 trim1 trim2 trim3 tri
 cout out 0 2p
 
 * Settle REF before the line clear ends
-* The divider's time constant of about 10 us left REF rising by 4 mV a bin six bins after the clear,
-* and OUT - REF takes that in at about C1 over C2. Until 3 us a source pulls REF to a copy of the
-* divider, so REF starts at the divider's own level, as on a part that has been powered for a while.
-xrefhigh vdd ref_copy 0 rhigh w=0.5u l=300u
-xreflow ref_copy 0 0 rhigh w=0.5u l=300u
+* REF charges its 20 pF through the divider from power-up, and OUT - REF takes REF's movement in at
+* about C1 over C2. Until 3 us a source pulls REF to a copy of the divider, so REF starts at the
+* divider's own level, as on a part that has been powered for a while.
+xrefhigh vdd ref_copy 0 rhigh w=0.5u l=150u
+xreflow ref_copy 0 0 rhigh w=0.5u l=150u
 bstart ref 0 i = time < 3u ? 1e-4 * (v(ref) - v(ref_copy)) : 0
