@@ -235,6 +235,12 @@ Each failure met while the circuits were brought up, with its cause and the fix.
      - Not mended yet (pending). A smaller boost must still exceed the largest packet by the
        shield's headroom, so the bucket capacitance, the fat zero and VGG have to be budgeted
        again together.
+   * - Mismatch sample 15 of the differencer bench stopped with ``timestep too small`` at 4.26 us
+     - Not traced yet. The stop comes during the bench's power-up, on the OTA's bias line, after
+       the OTA's nMOS line was given its own diode fed from PBO. The bench feeds PBO from an ideal
+       1 uA source, which the macro benches replaced with a compliant source after the same kind
+       of stop on their bias lines.
+     - Not mended yet. The sample stays in the mismatch record as failed.
 
 Production trim
 ---------------

@@ -114,8 +114,9 @@ the design failures, "Start-up and settling after a large output"). The deck cap
 10 us for the held ticks, and each run took 50 to 83 seconds of analysis.
 
 The differencer's zero-input output over 30 mismatch samples at tt (`make mismatch`, recorded in
-`doc/results/diff_offset.txt`): all 30 samples ran, with a mean of 0.047 mV, a sigma of 0.066 mV
-and a range of -0.101 to 0.184 mV.
+`doc/results/diff_offset.txt`, with the follower's own bias line): 29 samples ran, with a mean of
+0.084 mV, a sigma of 0.061 mV and a range of -0.086 to 0.199 mV. Sample 15 stopped with "timestep
+too small" at 4.26 us, during the bench's power-up, and is listed as failed.
 
 The convergence records (`make convergence`, tt): in `doc/results/convergence.txt` the tap gain
 moved by 2.6 uV at a decade tighter reltol and at half the step cap, against 0.13 mV allowed, and
