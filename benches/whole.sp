@@ -19,6 +19,7 @@ shell ln -sf $ROOT/build/rtl/sequencer.so sequencer.so
 save v(out) v(ref) v(valid) v(vdd) v(vddd) v(phi3d) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7) v(xdut.a8) v(xdut.a9) v(xdut.a10) v(xdut.a11) v(xdut.a12) v(xdut.a13) v(xdut.a14) v(xdut.a15) v(xdut.a16) v(xdut.xline.b2) v(xdut.xline.b3) v(xdut.xline.b4) v(xdut.xline.b5) v(xdut.xline.b6) v(xdut.xline.b7) v(xdut.xline.b8) v(xdut.xline.b9) v(xdut.xline.b10) v(xdut.xline.b11) v(xdut.xline.b12) v(xdut.xline.b13) v(xdut.xline.b14) v(xdut.xline.b15) v(xdut.xline.b16) v(xdut.ob) v(iin1) v(iin2) v(iin3) v(iin4) v(iin5) v(iin6) v(iin7) v(iin8) v(xdut.col1) v(xdut.col2) v(xdut.col3) v(xdut.col4) v(xdut.col5) v(xdut.col6) v(xdut.col7) v(xdut.col8) v(xdut.col9) v(xdut.col10) v(xdut.col11) v(xdut.col12) v(xdut.col13) v(xdut.col14) v(xdut.col15) v(xdut.col16)
 tran 10n 182.7u uic
 let supply = v(vdd)[length(time) - 1]
+echo "supply_v = $&supply"
 
 * Record every phi3 pulse where the sequencer hands it to the macro
 let half = 0.5 * v(vddd)[length(time) - 1]
@@ -95,7 +96,6 @@ echo "col_min_v = $&col_min"
 echo "col_max_v = $&col_max"
 echo "out_min_v = $&out_low"
 echo "out_max_v = $&out_high"
-echo "supply_v = $&supply"
 rusage time
 .endc
 .end
