@@ -63,7 +63,8 @@ on the pending list in ``signoff/pending``.
      - serious
      - A counted line clear fills the line to VR from the sink before the first bin, and VALID stays
        low for 18 bins (see 28).
-     - ``whole`` bench (bucket extremes printed)
+     - ``whole`` and ``cte`` benches, own rows ``bucket_headroom`` and ``bucket_headroom_stage``
+       (every bucket 0.2 V inside both rails, missed at the high rail and pending)
    * - 8
      - The kit's level shifter may not flip at VDDD 1.08 V against VDD 3.6 V.
      - serious

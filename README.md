@@ -25,33 +25,42 @@ inputs, and its correlated double sampling cancels what every packet collects al
 ## Results
 
 Every figure below comes from transistor schematics with estimated wire loads (no block is drawn
-yet), run one bench and corner at a time (`signoff sim`) in the state that this table describes,
-unless the row says otherwise. The benches run under the sign-off's options (gear, reltol 1e-4,
-sparse solver) except the whole bench (its own reltol of 1e-3 with KLU) and the cte bench (its own
-reltol of 1e-5), each beside its convergence record. The limits are the specification's. Rows that
-are not met, or not run, are listed with their reasons in `signoff/pending`, which CI prints.
+yet). Unless a row says otherwise, it comes from the clean-clone run of `make test` on the state
+that this table describes, and from no other run. The benches run under the sign-off's options
+(gear, reltol 1e-4, sparse solver) except the whole bench (its own reltol of 1e-3 with KLU) and the
+cte bench (its own reltol of 1e-5), each beside its convergence record. The limits are the
+specification's, except those of the rows marked as the project's own. The margin is the distance
+from the worst corner's figure to the limit, negative where the row is missed. Rows that are not
+met, or not run, are listed with their reasons in `signoff/pending`, which CI prints.
 
-| row | limit | result | corners | run |
-|---|---|---|---|---|
-| function_typical, function | error at most 8 % FS | 0.74 % at tt, 1.13 % (ss_cold), 0.43 % (ff_hot), 0.57 % (sf_cold), 1.06 % (fs_hot) | all five | `signoff sim`, whole |
-| dynamic_range | at least 40 dB | 39.96 dB at tt (residual 0.65 mV, noise 0.56 mV), 36.39 dB at ss_cold (residual 1.15 mV), 42.53 dB at ff_hot, 40.98 dB at sf_cold, 39.24 dB at fs_hot (residual 0.70 mV); missed at tt, ss_cold and fs_hot | all five | `signoff sim`, whole |
-| phi3_spread (own row) | at most 0.1 ns | 0.100 ns at tt and sf_cold, 0.04 ns at ss_cold, 0.08 ns at ff_hot, 0.09 ns at fs_hot; every pulse 249.90 to 250.00 ns | all five | `signoff sim`, whole |
-| nonlinearity | at most 2 % FS | 0.22 % at tt, 0.40 % at ss_cold, 0.11 % at ff_hot, 0.27 % at sf_cold, 0.16 % at fs_hot, each the worse of the pass with columns 1 to 15 idle and the pass with them at full scale; the smallest step (9.3 nA) reads 93.0 to 102.9 % of the 1 uA gain | all five | tt, sf_cold, fs_hot from the clean-clone sign-off run; ss_cold and ff_hot from `signoff sim` after the template writes got 1 ns edges |
-| cte | at least 99.3 % a stage | 99.61 % (fs_hot) to 99.77 % (sf_cold), at the bench's own reltol of 1e-5 | all five | `signoff sim`, cte |
-| tap_sigma | sigma/mean at most 4 % | 1.84 % over 30 samples, gain 57.8 to 62.0 mV, none failed | tt, 30 mismatch samples | `signoff sim`, tap |
-| trimmed_gain | within +/- 3 % | -0.73 % (tt, 70 C, 3.6 V) to +0.93 % (ss_cold, 0 C, 3.0 V), 2.07 points inside the limit at worst; codes 4 (ss_cold), 12 (sf_cold), 13 (tt, fs_hot) and 23 (ff_hot) | all five, each at 0 and 70 C and VDD 3.0 and 3.6 V | `signoff sim` of the schematic, trim |
-| ota_phase_margin | at least 55 degrees | 80.2 (sf_cold) to 81.4 degrees (fs_hot) | all five | `signoff sim`, ota |
-| conveyor_phase_margin | at least 45 degrees | 49.6 (ff_hot) to 54.4 degrees (ss_cold), the bleed-only case the worst | all five | `signoff sim`, conveyor |
-| fatzero_phase_margin (own row) | at least 45 degrees | 86.4 (ff_hot) to 87.0 degrees (ss_cold) | all five | `signoff sim`, fatzero |
-| template_memory | 0 bit errors | 0 at every corner | all five | `signoff sim`, memory |
-| power | at most 350 uW at 1 kHz | 290.7 uW, with 6.4 uW for the sequencer logic estimated from its synthesised cells and the kit's Liberty data (not simulated); 391 uW over a test bin | tt | `signoff sim`, power |
-| long_reset_startup (own row) | at most 0.3 mV | 0.64 mV at tt, 1.40 mV at ss_cold, 0.34 mV at ff_hot, 0.27 mV at sf_cold, 3.68 mV at fs_hot; missed at four corners | all five | `signoff sim`, long_reset (line path, no array) |
-| ref_settling_error (own row) | at most 0.3 mV | 0.050 mV at tt, 0.019 mV at ss_cold, 0.099 mV at ff_hot, 0.154 mV at sf_cold, 0.093 mV at fs_hot | all five | `signoff sim` of the schematic, ref_settling |
-| model rows, sequencer rows | | not built yet | | |
+| row | limit | worst corner | figure | margin | the other corners | bench |
+|---|---|---|---|---|---|---|
+| function_typical, function | error at most 8 % FS | ss_cold | 1.00 % | 7.00 points | 0.74 % (tt), 0.44 % (ff_hot), 0.57 % (sf_cold), 1.05 % (fs_hot) | whole |
+| dynamic_range | at least 40 dB | ss_cold | 38.50 dB (residual 0.75 mV, noise 0.56 mV) | -1.50 dB | 39.60 dB (tt, residual 0.66 mV, noise 0.60 mV), 42.43 dB (ff_hot), 40.72 dB (sf_cold), 39.14 dB (fs_hot, residual 0.68 mV); missed at tt, ss_cold and fs_hot | whole, see below |
+| phi3_spread (own row) | at most 0.1 ns | fs_hot | 0.09 ns | 0.01 ns | 0.08 ns (tt, ff_hot), 0.04 ns (ss_cold), 0.05 ns (sf_cold) | whole, see below |
+| bucket_headroom (own row) | at least 0.2 V from each rail | sf_cold | 0.04 V below VDD | -0.16 V | 0.15 V (tt), 0.06 V (ss_cold), 0.22 V (ff_hot), 0.24 V (fs_hot); missed at tt, ss_cold and sf_cold | whole, see below |
+| nonlinearity | at most 2 % FS | ss_cold | 0.32 % | 1.68 points | 0.16 % (tt), 0.06 % (ff_hot), 0.18 % (sf_cold), 0.14 % (fs_hot), each the worse of the idle and the loaded pass | staircase |
+| small_step_gain (own row) | 95 to 105 % of the 1 uA gain | ff_hot | 97.87 % | 2.87 points | 97.90 % (tt), 99.61 % (ss_cold), 99.15 % (sf_cold), 98.39 % (fs_hot) | staircase |
+| cte | at least 99.3 % a stage | fs_hot | 99.61 % | 0.31 points | 99.72 % (tt), 99.69 % (ss_cold), 99.73 % (ff_hot), 99.77 % (sf_cold) | cte |
+| bucket_headroom_stage (own row) | at least 0.2 V from each rail | sf_cold | 0.02 V above VDD | -0.22 V | 0.09 V (tt), 0.01 V (ss_cold), 0.15 V (ff_hot), 0.17 V (fs_hot); missed at every corner | cte |
+| tap_sigma | sigma/mean at most 4 % (stretch 2 %) | tt, 30 mismatch samples | 1.67 % | 2.33 points | gain 59.1 to 63.7 mV, none failed | tap |
+| trimmed_gain | within +/- 3 % | ss_cold, 0 C, 3.0 V | +1.09 % | 1.91 points | -0.59 % (tt, 70 C, 3.6 V) to +0.95 % (sf_cold, 0 C, 3.0 V) at the other 18 points | trim |
+| ota_phase_margin | at least 55 degrees | sf_cold | 80.2 degrees | 25.2 degrees | 80.7 (tt), 80.9 (ss_cold), 80.5 (ff_hot), 81.4 (fs_hot) | ota |
+| conveyor_phase_margin | at least 45 degrees | ff_hot | 49.6 degrees | 4.6 degrees | 52.4 (tt), 54.4 (ss_cold), 53.1 (sf_cold), 51.2 (fs_hot), the bleed-only case the worst | conveyor |
+| fatzero_phase_margin (own row) | at least 45 degrees | ff_hot | 86.4 degrees | 41.4 degrees | 86.8 (tt), 87.0 (ss_cold), 86.9 (sf_cold), 86.6 (fs_hot) | fatzero |
+| template_memory | 0 bit errors | every corner | 0 | 0 | 0 at every corner | memory |
+| power | at most 350 uW at 1 kHz | tt | 310.8 uW | 39.2 uW | only tt; 6.4 uW of it for the sequencer logic, estimated from its synthesised cells and the kit's Liberty data (not simulated) | power |
+| long_reset_startup (own row) | at most 0.3 mV | LRW | LRF | LRM | LRO | long_reset (line path, no array) |
+| ref_settling_error (own row) | at most 0.3 mV | sf_cold | 0.15 mV | 0.15 mV | 0.05 mV (tt), 0.02 mV (ss_cold), 0.10 mV (ff_hot), 0.09 mV low (fs_hot) | ref_settling |
+| model rows, sequencer rows | | | | | not built yet | |
 
 The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and its
-pass through the line, and two zero bins after it. In a sign-off run of this state on a clean clone
-its tt run took 2248 CPU-seconds of analysis, and the whole sign-off run took 59 minutes on 8 cores.
+pass through the line, and two zero bins after it. In the clean-clone run every whole-bench
+transient ran to its end (2693 CPU-seconds of analysis at tt with every core busy), but the bench
+then stopped on its own supply print, which read a vector that the sampling had left behind, so
+signoff judged none of its rows there. The print is mended, and its figures in the table were taken
+from those transients' files by `tclsh scripts/whole.tcl transient FOLDER`, with the noise estimate
+(`noise::estimate`) run again on each corner's netlist of that run.
 The function error is taken over bins 18 to 39 against a gain fit, and full scale is 110 mV
 (ss_cold) to 133 mV (ff_hot). The dynamic range misses where the zero-bin residual exceeds about 0.6
 mV. Two causes were found in a copy of the whole deck that wrote every bucket, REF, VSH and the bias
@@ -146,7 +155,9 @@ line delay (ss). The tap gain follows the capacitor corner, from 54.7 mV (ff_slo
 stays within the residual budget's 0.3 mV at the crossed corners (-0.28 to 0.28 mV), but single
 `signoff sim` runs of the same bench at the locked corners read 0.33 mV at ss_cold and -0.36 mV at
 ff_hot. The boosted empty bucket passes VDD itself at 3.0 V and 70 C (3.15 V at ff_low, see the
-pending list). The whole, staircase, power and trim benches were not run at these corners.
+pending list). The whole, staircase, power and trim benches were not run at these corners. The
+record was made before the inputs moved to 1 GOhm, REF's divider legs were halved and the follower
+got its own bias line, and it has not been made again since.
 
 ## Set-up and use
 
