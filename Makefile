@@ -9,7 +9,7 @@ COSIM := $(BUILD)/rtl/sequencer.so
 CASES := whole power tap staircase trim
 STIMULUS := $(CASES:%=benches/include/%_stimulus.inc)
 
-.PHONY: all rtl stimulus sim power trim staircase unit test mismatch crossed convergence convergence-line convergence-whole run-times clean
+.PHONY: all rtl stimulus sim power trim staircase unit test mismatch mismatch-whole crossed convergence convergence-line convergence-whole run-times clean
 
 all: rtl
 
@@ -100,6 +100,19 @@ crossed: rtl
 	    | sed -e 's|.*/shifter/||' -e 's|/run.log:| |'; \
 	  echo; grep -E "^(PASS|FAIL|ERROR|N/A|SIGNOFF|  )" $(BUILD)/crossed.log; } > doc/results/crossed.txt
 	@cat doc/results/crossed.txt
+
+# Record the whole macro's function and dynamic range in two fixed-seed mismatch samples at tt
+# Each sample is recorded from its own run folder, and a sample that did not finish is listed as such.
+mismatch-whole: rtl
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 2 -j 2 --out $(BUILD)/mismatch_whole > $(BUILD)/mismatch_whole.log 2>&1
+	{ echo "# Whole macro in fixed-seed mismatch samples at tt, schematic (make mismatch-whole)"; \
+	  for folder in $(BUILD)/mismatch_whole/spec/whole/tt_sample_*; do \
+	    echo "$$(basename $$folder)"; \
+	    grep -E '^(error_pct|fs_mv|dr_db|residual_mv|noise_est_mv|bucket_headroom_v) = ' $$folder/command.log \
+	      || echo "  no result (the run did not finish)"; \
+	  done; } > doc/results/whole_mismatch.txt
+	@cat doc/results/whole_mismatch.txt
 
 # Record how far the figures move at a decade tighter tolerance and half the step cap
 # Each bench is recorded even when the other fails.

@@ -50,7 +50,7 @@ met, or not run, are listed with their reasons in `signoff/pending`, which CI pr
 | fatzero_phase_margin (own row) | at least 45 degrees | ff_hot | 86.4 degrees | 41.4 degrees | 86.8 (tt), 87.0 (ss_cold), 86.9 (sf_cold), 86.6 (fs_hot) | fatzero |
 | template_memory | 0 bit errors | every corner | 0 | 0 | 0 at every corner | memory |
 | power | at most 350 uW at 1 kHz | tt | 310.8 uW | 39.2 uW | only tt; 6.4 uW of it for the sequencer logic, estimated from its synthesised cells and the kit's Liberty data (not simulated) | power |
-| long_reset_startup (own row) | at most 0.3 mV | LRW | LRF | LRM | LRO | long_reset (line path, no array) |
+| long_reset_startup (own row) | at most 0.3 mV | fs_hot | 3.71 mV | -3.41 mV | 0.64 mV (tt), 1.41 mV (ss_cold), 0.34 mV (ff_hot), 0.26 mV (sf_cold); missed at four corners | long_reset (line path, no array) |
 | ref_settling_error (own row) | at most 0.3 mV | sf_cold | 0.15 mV | 0.15 mV | 0.05 mV (tt), 0.02 mV (ss_cold), 0.10 mV (ff_hot), 0.09 mV low (fs_hot) | ref_settling |
 | model rows, sequencer rows | | | | | not built yet | |
 
@@ -127,6 +127,12 @@ The differencer's zero-input output over 30 mismatch samples at tt (`make mismat
 0.084 mV, a sigma of 0.061 mV and a range of -0.086 to 0.199 mV. Sample 15 stopped with "timestep
 too small" at 4.26 us, during the bench's power-up, and is listed as failed.
 
+One fixed-seed mismatch sample of the whole macro at tt (`make mismatch-whole`, recorded in
+`doc/results/whole_mismatch.txt`) read a function error of 8.90 % of full scale, above the 8 % that
+the function row holds at the corners without mismatch, and a dynamic range of 40.73 dB (residual
+0.53 mV, noise 0.59 mV). The second sample was stopped before it finished, to free the machine. The
+cause of the function error under mismatch is not analysed yet (pending).
+
 The convergence records (`make convergence`, tt): in `doc/results/convergence.txt` the tap gain
 moved by 2.6 uV at a decade tighter reltol and at half the step cap, against 0.13 mV allowed, and
 the cte figure at the cte bench's own reltol of 1e-5 moved by 0.0055 %, against 0.03 % allowed. At
@@ -188,6 +194,7 @@ make test
 | `make trim` | the trim procedure at the typical corner's four supply and temperature points |
 | `make convergence` | the convergence records of the benches' simulator options, in `doc/results/convergence.txt` (tap, cte) and `doc/results/convergence_whole.txt` |
 | `make mismatch` | the differencer's zero-input output over 30 mismatch samples, in `doc/results/diff_offset.txt` |
+| `make mismatch-whole` | the whole macro's function and dynamic range in two fixed-seed mismatch samples at tt, in `doc/results/whole_mismatch.txt` |
 | `make crossed` | the short benches once at the crossed corners of `tests/crossed.toml`, in `doc/results/crossed.txt` (outside CI) |
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
 
