@@ -73,7 +73,7 @@ proc trim::read_figure {text name} {
     if {$value eq {}} {
         error "no '$name' in the simulation output"
     }
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![measure::finite $value]} {
         error "'$name' is not a number: '$value'"
     }
     return $value
