@@ -128,9 +128,8 @@ proc measure::headroom {values} {
     if {$low > $high} {
         error "bucket minimum above its maximum"
     }
-    set below [expr {$low}]
     set above [expr {$supply - $high}]
-    return [list bucket_headroom_v [expr {min($below, $above)}] headroom_low_v $below headroom_high_v $above]
+    return [list bucket_headroom_v [expr {min($low, $above)}] headroom_low_v $low headroom_high_v $above]
 }
 
 # Average power at the production bin rate from one test bin, with the logic estimate added
