@@ -278,6 +278,14 @@ Failures met while the trim bench was brought from about 15 CPU-minutes a point 
      - A voltage source holds the single cell's drain at COL and a current-controlled source copies
        its current eight times into COL, so the copy carries the cell's junction current too. At tt
        the responses matched those of eight channels to six digits.
+   * - Each point of a corner searched the same code again
+     - The search runs at 27 C and 3.3 V whatever the point, and the sign-off runs the command once
+       for each of a corner's four points.
+     - The first point of a corner to start searches and leaves its code, with the text it was
+       found from, beside its run folder. The corner's other points wait for that code and run
+       their checks; a failed or vanished search fails them, and a store found from other inputs
+       is not used (``tests/trim.test``). A ``signoff sim`` run of the four tt points gave the codes and gain
+       errors of the earlier runs.
 
 Start-up and settling after a large output
 ------------------------------------------

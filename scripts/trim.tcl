@@ -122,9 +122,7 @@ proc trim::deck {title temperature vdd vddd code} {
 proc trim::start {folder name text} {
     variable root
     set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
+    write_file $deck $text
     set library [file join $root build rtl sequencer.so]
     if {![file exists $library]} {
         error "$library is missing, run make rtl"
@@ -243,15 +241,102 @@ proc trim::check_run {folder code} {
     return $response
 }
 
+# What the search's result depends on: its deck without comments, with each included file's text
+# in place of its path (the netlist's path names the run's folder), and this script
+proc trim::search_key {} {
+    variable root
+    set key {}
+    foreach line [split [deck "trim search" 27 3.3 1.2 0] \n] {
+        if {[string match {\**} $line]} {
+            continue
+        }
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $root $path]
+            }
+            append key ".include\n[measure::slurp $path]\n"
+        } else {
+            append key "$line\n"
+        }
+    }
+    append key [measure::slurp [file join $root scripts trim.tcl]]
+    return $key
+}
+
+# Code of a trim search that the runs of one corner share
+# The tester searches once, at 27 C and 3.3 V, and every point of the corner checks that code, so
+# the run that claims the store searches and the others wait for its code. A store made for other
+# inputs is left alone and the run searches by itself. search is a command that returns the code.
+proc trim::shared_code {store key search {poll 2000}} {
+    file mkdir $store
+    set claimFile [file join $store claim]
+    set keyFile [file join $store key]
+    set codeFile [file join $store code]
+    set failedFile [file join $store failed]
+    if {![catch {open $claimFile {WRONLY CREAT EXCL}} handle]} {
+        puts $handle [pid]
+        close $handle
+        write_file $keyFile.tmp $key
+        file rename -force $keyFile.tmp $keyFile
+        if {[catch {uplevel #0 $search} code]} {
+            write_file $failedFile $code
+            error $code
+        }
+        write_file $codeFile.tmp $code
+        file rename -force $codeFile.tmp $codeFile
+        return $code
+    }
+
+    puts "trim: another run of this corner searches, waiting for its code in $store"
+    while {1} {
+        if {[file exists $keyFile] && [measure::slurp $keyFile] ne $key} {
+            puts "trim: that search had other inputs, searching here"
+            return [uplevel #0 $search]
+        }
+        if {[file exists $codeFile]} {
+            set code [string trim [measure::slurp $codeFile]]
+            if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+                error "the shared search left '$code', not a code"
+            }
+            puts "trim: code $code from the shared search"
+            return $code
+        }
+        if {[file exists $failedFile]} {
+            error "the shared search failed: [measure::slurp $failedFile]"
+        }
+        set owner [string trim [measure::slurp $claimFile]]
+        if {$owner ne "" && [catch {exec kill -0 $owner}]} {
+            if {![file exists $codeFile]} {
+                error "the searching run (process $owner) ended without a code"
+            }
+        }
+        after $poll
+    }
+}
+
+proc trim::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc trim::main {} {
     variable bits
     variable limitPct
     simulate::require SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP
     set folder $::env(SIGNOFF_DIR)
 
-    # Search the code
+    # Search the code, once for the points of a corner
     puts "trim: search at 27 C, VDD 3.3 V and VDDD 1.2 V"
-    set code [search_run $folder]
+    # The store is named for the corner and any mismatch seed; the key decides whether it serves
+    set store trim_search
+    foreach name {SIGNOFF_CORNER SIGNOFF_SEED} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            append store _$::env($name)
+        }
+    }
+    set store [file join [file dirname $folder] $store]
+    set code [shared_code $store [search_key] [list trim::search_run $folder]]
     puts "trim_code = $code"
     if {$code == 0 || $code == 2 * [lindex $bits 0] - 1} {
         puts "trim: code $code is the end of the trim range"

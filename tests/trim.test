@@ -81,4 +81,90 @@ test figure-nan "a nan figure fails" -body {
     trim::read_figure "trim_out = nan\n" trim_out
 } -returnCodes error -result {'trim_out' is not a number: 'nan'}
 
+# Shared search store in a fresh folder outside the project
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim_test_[pid]]
+proc store {} {
+    set folder [file join $::scratch store_[incr ::stores]]
+    file delete -force $folder
+    return $folder
+}
+
+proc put {folder name text} {
+    file mkdir $folder
+    trim::write_file [file join $folder $name] $text
+}
+
+proc never_search {} {
+    error "searched"
+}
+
+test shared-first "the first run searches and leaves its code" -body {
+    set folder [store]
+    list [trim::shared_code $folder key {expr 13} 10] [string trim [measure::slurp [file join $folder code]]]
+} -result {13 13}
+
+test shared-reuse "a later run takes the code without searching" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key key
+    put $folder code 21
+    trim::shared_code $folder key never_search 10
+} -result 21 -match glob -output "trim: another run of this corner searches, waiting for its code in *\ntrim: code 21 from the shared search\n"
+
+test shared-wait "a run waits for the code of a search still running" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key key
+    exec sh -c "sleep 1; echo 9 > '[file join $folder code]'" &
+    trim::shared_code $folder key never_search 100
+} -result 9 -match glob -output *
+
+test shared-other-inputs "a store of other inputs is left alone" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key other
+    put $folder code 21
+    trim::shared_code $folder key {expr 4} 10
+} -result 4 -match glob -output *
+
+test shared-failed "a failed search fails the runs that wait for it" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key key
+    put $folder failed "code 16 gave no response"
+    trim::shared_code $folder key never_search 10
+} -returnCodes error -result {the shared search failed: code 16 gave no response} -match glob -output *
+
+test shared-garbled "a garbled code fails" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key key
+    put $folder code 3x
+    trim::shared_code $folder key never_search 10
+} -returnCodes error -result {the shared search left '3x', not a code} -match glob -output *
+
+test shared-out-of-range "a code above 31 fails" -body {
+    set folder [store]
+    put $folder claim [pid]
+    put $folder key key
+    put $folder code 32
+    trim::shared_code $folder key never_search 10
+} -returnCodes error -result {the shared search left '32', not a code} -match glob -output *
+
+test shared-dead "a searching run that ended without a code fails the others" -body {
+    set folder [store]
+    set gone [exec sh -c {echo $$}]
+    put $folder claim $gone
+    put $folder key key
+    trim::shared_code $folder key never_search 10
+} -returnCodes error -result "the searching run (process *) ended without a code" -match glob -output *
+
+test shared-search-error "the searching run's error is its own and is left for the others" -body {
+    set folder [store]
+    list [catch {trim::shared_code $folder key never_search 10} message] $message \
+        [measure::slurp [file join $folder failed]]
+} -result {1 searched searched}
+
+file delete -force $scratch
+
 cleanupTests

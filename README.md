@@ -316,7 +316,10 @@ its conveyor) loads the columns of the conveyor, staircase and tap benches. The 
 bench and the cte bench keep their earlier loads for now (see the pending list).
 
 The trim bench runs the procedure of the production trim at every corner, at 0 and 70 C and VDD 3.0
-and 3.6 V, and each point runs its own search and check. The path has stage 16 alone, which settles
+and 3.6 V. As on the tester, the search runs once for a part, at 27 C and 3.3 V: the first point of
+a corner to start searches and leaves its code beside its run folder, the corner's other points
+wait for that code, and each point then runs its own check. A store whose search deck, included
+files or script differ is not used. The path has stage 16 alone, which settles
 three bins after the line clear, so the search reads bins 3 to 7 and the check reads bin 3 of its
 own run. Without mismatch the eight channels are alike, so one channel and its cell are simulated
 and their column current is copied eight times (at tt the responses matched those of eight channels
