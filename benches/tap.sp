@@ -1,4 +1,8 @@
 hound-correlator tap gain through one column and two stages
+* Looser relative tolerance and the KLU solver, for run time
+* Convergence record: doc/results/convergence.txt (make convergence-line). At the sign-off's
+* reltol of 1e-4 the run takes about twice as long.
+.option reltol=1e-3 klu
 .include circuits/phase_drivers.sp
 .include benches/include/sequencer.inc
 .include benches/include/supplies.inc

@@ -27,8 +27,8 @@ inputs, and its correlated double sampling cancels what every packet collects al
 Every figure below comes from transistor schematics with estimated wire loads (no block is drawn
 yet). Unless a row says otherwise, it comes from the clean-clone run of `make test` on the state
 that this table describes, and from no other run. The benches run under the sign-off's options
-(gear, reltol 1e-4, sparse solver) except the whole bench (its own reltol of 1e-3 with KLU) and the
-cte bench (its own reltol of 1e-5), each beside its convergence record. The limits are the
+(gear, reltol 1e-4, sparse solver) except the whole and tap benches (their own reltol of 1e-3 with
+KLU) and the cte bench (its own reltol of 1e-5), each beside its convergence record. The limits are the
 specification's, except those of the rows marked as the project's own. The margin is the distance
 from the worst corner's figure to the limit, negative where the row is missed. Rows that are not
 met, or not run, are listed with their reasons in `signoff/pending`, which CI prints.
@@ -43,7 +43,7 @@ met, or not run, are listed with their reasons in `signoff/pending`, which CI pr
 | small_step_gain (own row) | 95 to 105 % of the 1 uA gain | ff_hot | 97.87 % | 2.87 points | 97.90 % (tt), 99.61 % (ss_cold), 99.15 % (sf_cold), 98.39 % (fs_hot) | staircase |
 | cte | at least 99.3 % a stage | fs_hot | 99.61 % | 0.31 points | 99.72 % (tt), 99.69 % (ss_cold), 99.73 % (ff_hot), 99.77 % (sf_cold) | cte |
 | bucket_headroom_stage (own row) | at least 0.2 V from each rail | sf_cold | 0.02 V above VDD | -0.22 V | 0.09 V (tt), 0.01 V (ss_cold), 0.15 V (ff_hot), 0.17 V (fs_hot); missed at every corner | cte |
-| tap_sigma | sigma/mean at most 4 % (stretch 2 %) | tt, 30 mismatch samples | 1.67 % | 2.33 points | gain 59.1 to 63.7 mV, none failed | tap |
+| tap_sigma | sigma/mean at most 4 % (stretch 2 %) | tt, 30 mismatch samples | 1.67 % | 2.33 points | gain 59.1 to 63.8 mV, none failed; from a `signoff sim` run of the 30 samples at the bench's reltol of 1e-3 with KLU (1.67 % and 59.1 to 63.7 mV at 1e-4 in the clean-clone run that the table describes) | tap |
 | trimmed_gain | within +/- 3 % | ss_cold, 0 C, 3.0 V | +1.09 % | 1.91 points | -0.59 % (tt, 70 C, 3.6 V) to +0.95 % (sf_cold, 0 C, 3.0 V) at the other 18 points | trim |
 | ota_phase_margin | at least 55 degrees | sf_cold | 80.2 degrees | 25.2 degrees | 80.7 (tt), 80.9 (ss_cold), 80.5 (ff_hot), 81.4 (fs_hot) | ota |
 | conveyor_phase_margin | at least 45 degrees | ff_hot | 49.6 degrees | 4.6 degrees | 52.4 (tt), 54.4 (ss_cold), 53.1 (sf_cold), 51.2 (fs_hot), the bleed-only case the worst | conveyor |
@@ -198,10 +198,10 @@ make test
 | `make crossed` | the short benches once at the crossed corners of `tests/crossed.toml`, in `doc/results/crossed.txt` (outside CI) |
 | `make run-times` | wall and CPU seconds of every run of the last sign-off |
 
-The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench. Two
-decks set their own beside a comment that names their convergence record: the whole bench runs at
-reltol 1e-3 with the KLU solver for its run time, and the cte bench at reltol 1e-5 because its
-small increment needs it.
+The sign-off's simulator options (`[spice]` in `signoff/correlator.toml`) serve every bench. Three
+decks set their own beside a comment that names their convergence record: the whole and tap
+benches run at reltol 1e-3 with the KLU solver for their run time, and the cte bench at reltol 1e-5
+because its small increment needs it.
 
 ## Pins
 
