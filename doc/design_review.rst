@@ -190,8 +190,9 @@ on the pending list in ``signoff/pending``.
      - The input pin sits at the unit's VGS, so the bench's 100 MOhm source takes 3 to 7 nA of a
        10 nA input.
      - serious
-     - The pin table states 1 GOhm as the least source resistance, and every bench drives its
-       inputs from it. The staircase's smallest step (10 to 19.3 nA a channel) then read 97.2 % of
+     - The pin table states 1 GOhm as the least source resistance, and the whole, power,
+       staircase, tap and trim benches drive their inputs from it; the conveyor and memory benches
+       keep 100 MOhm. The staircase's smallest step (10 to 19.3 nA a channel) then read 97.2 % of
        the 1 uA gain at ff_hot, where 100 MOhm had given 93.0 %.
      - ``staircase`` bench, own row ``small_step_gain`` (95 to 105 %) at every corner
    * - 24

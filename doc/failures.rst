@@ -205,7 +205,8 @@ Each failure met while the circuits were brought up, with its cause and the fix.
      - Each input pin sits at the channel unit's VGS, and the benches' 100 MOhm source took the
        change in VGS over R: 0.34 nA (3.6 %) of the 9.3 nA step at tt. The transfer from A16 to
        OB and the loaded conveyor take a further 1 to 3 %.
-     - The pin table asks for at least 1 GOhm and every bench drives its inputs from it. The step
+     - The pin table asks for at least 1 GOhm, and the whole, power, staircase, tap and trim
+       benches drive their inputs from it (the conveyor and memory benches keep 100 MOhm). The step
        then read 97.2 % at ff_hot, the lowest corner before (``signoff sim``, staircase).
    * - The zero-bin residual of the whole bench missed 40 dB at tt, ss_cold and fs_hot
      - Two causes, found in a copy of the whole deck at tt and ss_cold that wrote every bucket,

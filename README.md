@@ -52,7 +52,7 @@ met, or not run, are listed with their reasons in `signoff/pending`, which CI pr
 | power | at most 350 uW at 1 kHz | tt | 310.8 uW | 39.2 uW | only tt; 6.4 uW of it for the sequencer logic, estimated from its synthesised cells and the kit's Liberty data (not simulated) | power |
 | long_reset_startup (own row) | at most 0.3 mV | fs_hot | 3.71 mV | -3.41 mV | 0.64 mV (tt), 1.41 mV (ss_cold), 0.34 mV (ff_hot), 0.26 mV (sf_cold); missed at four corners | long_reset (line path, no array) |
 | ref_settling_error (own row) | at most 0.3 mV | sf_cold | 0.15 mV | 0.15 mV | 0.05 mV (tt), 0.02 mV (ss_cold), 0.10 mV (ff_hot), 0.09 mV low (fs_hot) | ref_settling |
-| model rows, sequencer rows | | | | | not built yet | |
+| model rows, sequencer rows, the datasheet and its uncorrected tap weighting | | | | | not built yet | |
 
 The whole bench runs 40 test bins: the 18-bin warm-up, a zero bin, an event of three bins and its
 pass through the line, and two zero bins after it. In the clean-clone run every whole-bench
@@ -223,8 +223,9 @@ because its small increment needs it.
 Each input pin sits at the channel unit's VGS (0.3 to 0.75 V), so the source must not take a
 noticeable share of a 10 nA input. The least source resistance is 1 GOhm, at which a 10 nA step
 loses about 0.3 %. An uncascoded mirror output has roughly 0.5 to 1 GOhm at 10 nA and a cascoded
-one far more, so the outside filterbank should end in a cascoded output. Every bench drives the
-inputs from 1 GOhm in parallel with 0.2 pF.
+one far more, so the outside filterbank should end in a cascoded output. The whole, power,
+staircase, tap and trim benches drive the inputs from 1 GOhm in parallel with 0.2 pF; the conveyor
+and memory benches drive theirs from 100 MOhm in parallel with 0.2 pF.
 
 In the transistor netlist (`circuits/hound_correlator.sp`) the sequencer's outputs enter as the
 VDDD-level nodes PHI1D, PHI2D, PHI3D, RSTD, RSTRD, SMPD, TG1D and TG2D, because the benches run the
@@ -285,7 +286,7 @@ the sign-off's model header and cell netlist, and the sign-off runs each at the 
 `signoff/correlator.limits.toml` (tt, ss_cold, ff_hot, sf_cold, fs_hot) unless its rows name fewer.
 The macro benches (`whole`, `power`) instantiate the whole transistor netlist, ramp the supplies from
 zero, hold RST_N low for 2 us, and then run the 80-tick line clear. Channel inputs come from current
-sources with 0.2 pF and 100 MOhm to ground, the bias pins from 1 uA references that run out of
+sources with 0.2 pF and 1 GOhm to ground, the bias pins from 1 uA references that run out of
 compliance near the supply, and OUT drives 2 pF.
 
 The sequencer RTL runs inside ngspice as an XSPICE `d_cosim` instance, built by `make rtl` from
